@@ -1,0 +1,42 @@
+# Notch-Thermo: build and test.
+#   make demo   the whole circuit at the typical corner: power-up, trim, two conversions
+#   make test   everything CI checks: the logic built and linted, then `signoff run` on each
+#               configuration in signoff/, then the pending list
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+
+RTL      := rtl/notch_ctrl.sv rtl/notch_shim.sv
+VVP      := build/rtl/notch_shim.vvp
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl lint demo test signoff pending clean
+
+all: rtl
+
+# The logic as ngspice's d_cosim loads it (Icarus); benches name it as $ROOT/build/rtl/notch_shim.vvp.
+rtl: $(VVP)
+$(VVP): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $(abspath $@) $(RTL)
+
+# Verilator and Yosys (read_slang) must read the logic without complaint.
+lint: $(RTL)
+	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module notch_ctrl rtl/notch_ctrl.sv
+	yosys -q -p 'read_slang rtl/notch_ctrl.sv; hierarchy -check -top notch_ctrl; synth -top notch_ctrl; stat' > build/rtl/yosys.log
+	echo "lint: Verilator and Yosys read rtl/notch_ctrl.sv"
+
+demo: rtl
+	signoff sim signoff/notch.toml system --corner typical
+
+signoff: rtl
+	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	echo "== signoff/pending: what is not met or not built yet"
+	cat signoff/pending
+
+test: rtl lint signoff pending
+
+clean:
+	rm -rf build

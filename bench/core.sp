@@ -1,0 +1,139 @@
+core: Iref and Vref over temperature, supply sensitivity, current, Nsw leakage, rest level, ramp time
+* notch_core with its next stages as loads: a comparator-like tail on vbp/vbpc (10 unit copies as
+* one device of 10 widths, into a diode nMOS), a pMOS gate on vref and on the ramp (the comparator's
+* inputs). ramp_en comes from a kit buffer on vddd. A unit copy (drain at 0.4 V) reads Iref.
+* A second core (xc2) has ramp_en high and its ramp forced to its own Vref: it gives the net current
+* into the ramp at Vref, hence Nsw's off current (DR-5).
+* Prints (the corner's own temperature first, then 0/50/100 C):
+*   iref_na vref_mv idd_ua eps_vref_pct eps_iref_pct (vdda 1.08 -> 1.32 V) rest_uv nsw_off_na
+*   iref_0c_na iref_50c_na iref_100c_na iref_pp_pct vref_0c_mv vref_50c_mv vref_100c_mv
+*   dvdt_100c_mv_per_c dt_us (ramp time at the corner's temperature) dt_0c_us dt_100c_us
+*   s_100c_ns_per_c = (Cref/Iref)|dVref/dT| at 100 C, Cref/Iref from the ramp time at 100 C
+vdd vdda 0 {vdd}
+vdd2 vdda2 0 {vdd}
+vvd vddd 0 {vddd}
+* ramp_en: low, rising at 1 us (real edge through a kit buffer on vddd)
+ven ena 0 pwl(0 0 1u 0 1.02u {vddd})
+xbe ramp_en ena vddd 0 sg13g2_buf_1
+* the core's own supply current through vic
+vic vdda vdac 0
+xc vdac 0 ramp_en ramp vref vbp vbpc bgood notch_core
+* comparator-like loads: tail of 10 unit copies, pMOS gates on vref and ramp, bgood into a kit cell
+xlt ltm vbp vdda vdda sg13_lv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u
+xltc ltd vbpc ltm vdda sg13_lv_pmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
+xltn ltd ltd 0 0 sg13_lv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
+xli1 ltd vref ltd vdda sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xli2 ltd ramp ltd vdda sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xlb bgy bgood vddd 0 sg13g2_inv_1
+* Iref probe: one unit copy, drain at 0.4 V
+xpu pum vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpuc pud vbpc pum vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+vpu pud 0 0.4
+* second core: ramp_en high, ramp forced to its own vref (bench-side ideal follower)
+ven2 en2 0 {vddd}
+xc2 vdda2 0 en2 ramp2 vref2 vbp2 vbpc2 bgood2 notch_core
+eramp ramp2 0 vref2 0 1
+xpu2 pum2 vbp2 vdda2 vdda2 sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpuc2 pud2 vbpc2 pum2 vdda2 sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+epu2 pud2 0 vref2 0 1
+.options method=gear reltol=1e-4
+.save v(ramp) v(vref) v(ramp_en) v(vdda) i(vpu) i(epu2) i(eramp) i(vic)
+.control
+* vectors live in their analysis' plot: each result is kept in a variable (set) at once
+* ---- at the corner's own temperature ----
+op
+let t1 = vpu#branch
+set iref = $&t1
+let t1 = v(vdda)
+set vnom = $&t1
+let iref_na = $iref*1e9
+let vref_mv = v(vref)*1e3
+let idd_ua = vic#branch*1e6
+let rest_uv = v(ramp)*1e6
+* net current into the ramp at Vref with ramp_en high = Ich - Nsw's off current
+let nsw_off_na = (epu2#branch - eramp#branch)*1e9
+echo "iref_na = $&iref_na"
+echo "vref_mv = $&vref_mv"
+echo "idd_ua = $&idd_ua"
+echo "rest_uv = $&rest_uv"
+echo "nsw_off_na = $&nsw_off_na"
+alter vdd dc = 1.08
+op
+let t1 = vpu#branch
+set i_lo = $&t1
+let t1 = v(vref)
+set v_lo = $&t1
+alter vdd dc = 1.32
+op
+let eps_vref_pct = 100*(v(vref) - $v_lo)/$v_lo
+let eps_iref_pct = 100*(vpu#branch - $i_lo)/$i_lo
+echo "eps_vref_pct = $&eps_vref_pct"
+echo "eps_iref_pct = $&eps_iref_pct"
+alter vdd dc = $vnom
+* ramp time at the corner's temperature: ramp_en rises at 1 us, the ramp reaches Vref
+tran 20n 16u
+meas tran t_en when v(ramp_en)=0.5 rise=1
+meas tran t_x when v(ramp)=v(vref) cross=1
+let dt_us = (t_x - t_en)*1e6
+echo "dt_us = $&dt_us"
+* ---- 0, 50, 100 C (99 and 101 C for the slope) ----
+option temp=0
+op
+let t1 = vpu#branch
+set i0 = $&t1
+let t1 = v(vref)
+set v0 = $&t1
+tran 20n 16u
+meas tran t_en0 when v(ramp_en)=0.5 rise=1
+meas tran t_x0 when v(ramp)=v(vref) cross=1
+let dt_0c_us = (t_x0 - t_en0)*1e6
+echo "dt_0c_us = $&dt_0c_us"
+option temp=50
+op
+let t1 = vpu#branch
+set i50 = $&t1
+let t1 = v(vref)
+set v50 = $&t1
+option temp=99
+op
+let t1 = v(vref)
+set v99 = $&t1
+option temp=101
+op
+let t1 = v(vref)
+set v101 = $&t1
+option temp=100
+op
+let t1 = vpu#branch
+set i100 = $&t1
+let t1 = v(vref)
+set v100 = $&t1
+tran 20n 16u
+meas tran t_en100 when v(ramp_en)=0.5 rise=1
+meas tran t_x100 when v(ramp)=v(vref) cross=1
+let dt_100c_us = (t_x100 - t_en100)*1e6
+echo "dt_100c_us = $&dt_100c_us"
+let dvdt = ($v99 - $v101)/2
+* Cref/Iref = dt/Vref at 100 C, so S = dt/Vref * |dVref/dT|
+let s_100c_ns_per_c = (t_x100 - t_en100)/$v100*dvdt*1e9
+let dvdt_100c_mv_per_c = dvdt*1e3
+let iref_0c_na = $i0*1e9
+let iref_50c_na = $i50*1e9
+let iref_100c_na = $i100*1e9
+let imax = max($i0, max($i50, $i100))
+let imin = min($i0, min($i50, $i100))
+let iref_pp_pct = 100*(imax - imin)/$i50
+let vref_0c_mv = $v0*1e3
+let vref_50c_mv = $v50*1e3
+let vref_100c_mv = $v100*1e3
+echo "iref_0c_na = $&iref_0c_na"
+echo "iref_50c_na = $&iref_50c_na"
+echo "iref_100c_na = $&iref_100c_na"
+echo "iref_pp_pct = $&iref_pp_pct"
+echo "vref_0c_mv = $&vref_0c_mv"
+echo "vref_50c_mv = $&vref_50c_mv"
+echo "vref_100c_mv = $&vref_100c_mv"
+echo "dvdt_100c_mv_per_c = $&dvdt_100c_mv_per_c"
+echo "s_100c_ns_per_c = $&s_100c_ns_per_c"
+.endc
+.end
