@@ -10,7 +10,7 @@ RTL      := rtl/notch_ctrl.sv rtl/notch_shim.sv
 VVP      := build/rtl/notch_shim.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint demo test signoff pending clean
+.PHONY: all rtl lint generated demo test signoff pending clean
 
 all: rtl
 
@@ -26,6 +26,10 @@ lint: $(RTL)
 	yosys -q -p 'read_slang rtl/notch_ctrl.sv; hierarchy -check -top notch_ctrl; synth -top notch_ctrl; stat' > build/rtl/yosys.log
 	echo "lint: Verilator and Yosys read rtl/notch_ctrl.sv"
 
+# Generated files equal what their generators make now.
+generated:
+	python3 bench/loop_copy.py --check
+
 demo: rtl
 	signoff sim signoff/notch.toml system --corner typical
 
@@ -36,7 +40,7 @@ pending:
 	echo "== signoff/pending: what is not met or not built yet"
 	cat signoff/pending
 
-test: rtl lint signoff pending
+test: rtl lint generated signoff pending
 
 clean:
 	rm -rf build

@@ -3,14 +3,14 @@ Notch-Thermo comparator bench: delay, decision time, trim step, offset at mid co
 * inputs from {vddd} through kit buffers; trip loaded with one kit inverter on vddd.
 * Prints: idd_ua (quiescent, trip low), vth_mv_c16/8/24/0/31 (static thresholds, DC sweeps), vos_mv
 * (code 16, conversion), step_mv ((vth24 - vth8)/16), range_lo_mv / range_hi_mv (codes 0 and 31),
-* calshift_mv (threshold with cal = 1 minus with cal = 0 at code 16, expected -step/2; in cal the
-* pair's gates are both on inn, so the cal threshold is read as the conversion input that puts o1
-* where it sits in cal), delay_ns (40 mV/us ramp, from the crossing of the static threshold to trip
+* calshift_mv (threshold with cal = 1 minus with cal = 0, expected -step/2; in cal the pair's gates
+* are both on inn, so the cal threshold is read as the conversion input that puts o1 where it sits in
+* cal; at code 16, or at the code nearest balance, cal_code, where mismatch moves code 16 away), delay_ns (40 mV/us ramp, from the crossing of the static threshold to trip
 * at vdda/2; delay_raw_ns from the crossing of inn), ddelay_ns (|delay(1.08 V) - delay(1.32 V)|),
 * decide_us (0.2 mV beyond the static threshold, from a saturated output, worse edge), and for the
 * input range at inn = 0.40 V and 0.05 V (code 16): vos_mv_inn400, delay_ns_inn400, vos_mv_inn50,
 * delay_ns_inn50 and the pair's drain-source room vsd_pair_mv_inn400/50 (ts - d1 at the threshold).
-* A failed measurement prints a sentinel of 999.
+* A failed threshold or delay measurement prints a sentinel of 999; a failed vq is reported by signoff.
 
 * ---- supplies ----
 vsa vdda 0 {vdd}
@@ -80,13 +80,14 @@ foreach c $codes
   let vx1 = 999
   dc vin $&lo $&hi 0.2m
   meas dc vx1 when v(trip)=$half cross=1
+  set vx1s = "$&vx1"
   let lo = vx1 - 0.4m
   let hi = vx1 + 0.4m
   let vx2 = 999
   dc vin $&lo $&hi 4u
   meas dc vx2 when v(trip)=$half cross=1
   let th = (vx2 - $inn0)*1e3
-  if vx1 > 10
+  if $vx1s > 10
     let th = 999
   end
   set vth$c = "$&th"
@@ -112,26 +113,57 @@ alter vt4 dc = $&lev
 let tmp = $inn0 + $vth16/1000
 set vthabs = "$&tmp"
 
-* ---- cal shift at code 16: o1 with cal = 1 (gates both on inn), then the conversion input giving that o1 ----
+* ---- cal shift: o1 with cal = 1 (gates both on inn), then the conversion input giving that o1 ----
+* taken at code 16, or, where mismatch puts code 16 more than half a step off, at the code nearest the
+* balance (cal_code), so that o1 in cal stays on its linear part; the code goes back to 16 after it.
+let stq = ($vth24 - $vth8)/16
+let cq = 16 - floor($vth16/stq + 0.5)
+if cq < 0
+  let cq = 0
+end
+if cq > 31
+  let cq = 31
+end
+set calcode = "$&cq"
+let cc = cq
+let b = 0
+repeat 5
+  let lev = (cc - 2*floor(cc/2))*$vdl
+  alter vt$&b dc = $&lev
+  let cc = floor(cc/2)
+  let b = b + 1
+end
+let lo = $vthabs - 0.03
+let hi = $vthabs + 0.03
+dc vin $&lo $&hi 0.2m
+meas dc vz1 when v(trip)=$half cross=1
+let lo = vz1 - 0.4m
+let hi = vz1 + 0.4m
+dc vin $&lo $&hi 4u
+meas dc vz2 when v(trip)=$half cross=1
+set vthq = "$&vz2"
 let lev = $vdl
 alter vc dc = $&lev
 op
 let o1cal = v(xc.o1)
 set o1c = "$&o1cal"
 alter vc dc = 0
-let lo = $vthabs - 3m
-let hi = $vthabs + 3m
-let vq = 999
+let lo = $vthq - 3m
+let hi = $vthq + 3m
 dc vin $&lo $&hi 2u
 meas dc vq when v(xc.o1)=$o1c cross=1
 let calshift_mv = ($inn0 - vq)*1e3
-if vq > 10
-  let calshift_mv = 999
-end
-let vth_cal_mv = $vth16 + calshift_mv
+let vth_cal_mv = ($vthq - $inn0)*1e3 + calshift_mv
+echo "cal_code = $calcode"
 echo "o1_cal_v = $o1c"
 echo "calshift_mv = $&calshift_mv"
 echo "vth_cal_mv = $&vth_cal_mv"
+alter vt0 dc = 0
+alter vt1 dc = 0
+alter vt2 dc = 0
+alter vt3 dc = 0
+let lev = $vdl
+alter vt4 dc = $&lev
 * ---- delay: ramp of 40 mV/us from 150 mV (saturated low) through inn, at vdda = corner, 1.08, 1.32 ----
 * the ramp crosses inn at 0.2 us + 100 mV / 40 mV/us = 2.7 us
 alter @vin[pwl] = [ 0 0.15 0.2u 0.15 3.2u 0.27 ]
@@ -205,13 +237,14 @@ foreach iv $innlist
   let vy1 = 999
   dc vin $&lo $&hi 0.2m
   meas dc vy1 when v(trip)=$half cross=1
+  set vy1s = "$&vy1"
   let lo = vy1 - 0.4m
   let hi = vy1 + 0.4m
   let vy2 = 999
   dc vin $&lo $&hi 4u
   meas dc vy2 when v(trip)=$half cross=1
   let th = (vy2 - $vn)*1e3
-  if vy1 > 10
+  if $vy1s > 10
     let th = 999
   end
   echo "vos_mv_inn$iv = $&th"

@@ -7,7 +7,8 @@ Notch-Thermo convert: one conversion of the whole analog IP, start and trim code
 .param vsa0 = 0 t_run = 12u t_start = 12.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
-.options method=gear reltol=1e-4
+* abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref) v(ccal) i(vsa)
@@ -30,7 +31,7 @@ let t_end = t_pf + 320n
 meas tran iavg avg i(vsa) from=$&t_st to=$&t_end
 let reset_us = (t_rst - t_pf)*1e6
 let guard_us = 0.32
-if reset_us > guard_us
+if reset_us gt guard_us
   let guard_us = reset_us
 end
 let pulse_us = (t_pf - t_pr)*1e6

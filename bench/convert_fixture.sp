@@ -44,8 +44,8 @@ cwb bgood 0 20f
 
 * Calibration: a bench-side cap_cmim of Cref's size charged by a known 100 nA, so that the
 * charging current can be read from the ramp's slope at this corner's capacitance.
-* Cref's drawn size in notch_core (one cap_cmim, 53.5 um square): keep the two equal.
-.param cref_w = 53.5u cref_l = 53.5u cref_n = 1
+* Cref's drawn size in notch_core (one cap_cmim, 54.2 um square): keep the two equal.
+.param cref_w = 54.2u cref_l = 54.2u cref_n = 1
 xccal ccal 0 cap_cmim w={cref_w} l={cref_l}
 ical 0 ccal pwl(0 0 {t_start} 0 {t_start+1n} 100n {t_start+1u} 100n {t_start+1u+1n} 0)
 rcal ccal 0 1e12

@@ -5,6 +5,7 @@ core: Iref and Vref over temperature, supply sensitivity, current, Nsw leakage, 
 * A second core (xc2) has ramp_en high and its ramp forced to its own Vref: it gives the net current
 * into the ramp at Vref, hence Nsw's off current (DR-5).
 * Prints (the corner's own temperature first, then 0/50/100 C):
+*   reset_ns (Cref from Vref to < 0.1 mV)
 *   iref_na vref_mv idd_ua eps_vref_pct eps_iref_pct (vdda 1.08 -> 1.32 V) rest_uv nsw_off_na
 *   iref_0c_na iref_50c_na iref_100c_na iref_pp_pct vref_0c_mv vref_50c_mv vref_100c_mv
 *   dvdt_100c_mv_per_c dt_us (ramp time at the corner's temperature) dt_0c_us dt_100c_us
@@ -12,8 +13,8 @@ core: Iref and Vref over temperature, supply sensitivity, current, Nsw leakage, 
 vdd vdda 0 {vdd}
 vdd2 vdda2 0 {vdd}
 vvd vddd 0 {vddd}
-* ramp_en: low, rising at 1 us (real edge through a kit buffer on vddd)
-ven ena 0 pwl(0 0 1u 0 1.02u {vddd})
+* ramp_en: low, high from 1 us to 15.5 us (real edges through a kit buffer on vddd)
+ven ena 0 pwl(0 0 1u 0 1.02u {vddd} 15.5u {vddd} 15.52u 0)
 xbe ramp_en ena vddd 0 sg13g2_buf_1
 * the core's own supply current through vic
 vic vdda vdac 0
@@ -71,11 +72,16 @@ echo "eps_vref_pct = $&eps_vref_pct"
 echo "eps_iref_pct = $&eps_iref_pct"
 alter vdd dc = $vnom
 * ramp time at the corner's temperature: ramp_en rises at 1 us, the ramp reaches Vref
-tran 20n 16u
+tran 20n 17u
 meas tran t_en when v(ramp_en)=0.5 rise=1
 meas tran t_x when v(ramp)=v(vref) cross=1
 let dt_us = (t_x - t_en)*1e6
 echo "dt_us = $&dt_us"
+* reset: from the ramp falling through Vref to below 0.1 mV after ramp_en falls
+meas tran t_rv when v(ramp)=v(vref) fall=1
+meas tran t_r0 when v(ramp)=1e-4 fall=1
+let reset_ns = (t_r0 - t_rv)*1e9
+echo "reset_ns = $&reset_ns"
 * ---- 0, 50, 100 C (99 and 101 C for the slope) ----
 option temp=0
 op
@@ -83,7 +89,7 @@ let t1 = vpu#branch
 set i0 = $&t1
 let t1 = v(vref)
 set v0 = $&t1
-tran 20n 16u
+tran 20n 17u
 meas tran t_en0 when v(ramp_en)=0.5 rise=1
 meas tran t_x0 when v(ramp)=v(vref) cross=1
 let dt_0c_us = (t_x0 - t_en0)*1e6
@@ -108,7 +114,7 @@ let t1 = vpu#branch
 set i100 = $&t1
 let t1 = v(vref)
 set v100 = $&t1
-tran 20n 16u
+tran 20n 17u
 meas tran t_en100 when v(ramp_en)=0.5 rise=1
 meas tran t_x100 when v(ramp)=v(vref) cross=1
 let dt_100c_us = (t_x100 - t_en100)*1e6

@@ -7,7 +7,8 @@ Notch-Thermo linearity: conversions at 0 to 100 C in 10 C steps, error against t
 .param vsa0 = {vdd} t_run = 2u t_start = 2.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
-.options method=gear reltol=1e-4
+* abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref) v(ccal)

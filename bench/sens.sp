@@ -7,7 +7,8 @@ Notch-Thermo sens: pulse sensitivity, conversions at T-1 and T+1 C
 .include $ROOT/bench/convert_fixture.sp
 * the run's temperature, read back in .control
 btemp tk 0 v=temper
-.options method=gear reltol=1e-4
+* abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 save v(pulse) v(tk)
@@ -16,22 +17,22 @@ let t0 = v(tk)
 set t0v = $&t0
 let tlo = t0 - 1
 let thi = t0 + 1
-set temps = ( $&tlo $&thi )
-set names = ( lo hi )
-let k = 0
-foreach tc $temps
-  option temp=$tc
-  tran 10n 26u
-  meas tran t_pr when v(pulse)=0.6 rise=1
-  meas tran t_pf when v(pulse)=0.6 fall=1
-  let w = (t_pf - t_pr)*1e9
-  if k = 0
-    set pw_lo = $&w
-  else
-    set pw_hi = $&w
-  end
-  let k = k + 1
-end
+set tlov = $&tlo
+set thiv = $&thi
+option temp=$tlov
+tran 10n 26u
+meas tran t_pr when v(pulse)=0.6 rise=1
+meas tran t_pf when v(pulse)=0.6 fall=1
+let w = (t_pf - t_pr)*1e9
+set pw_lo = $&w
+destroy all
+option temp=$thiv
+tran 10n 26u
+meas tran t_pr when v(pulse)=0.6 rise=1
+meas tran t_pf when v(pulse)=0.6 fall=1
+let w = (t_pf - t_pr)*1e9
+set pw_hi = $&w
+destroy all
 let t0 = $t0v
 let pulse_lo_us = $pw_lo/1000
 let pulse_hi_us = $pw_hi/1000

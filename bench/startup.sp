@@ -5,7 +5,8 @@ startup: Iref 5 us after a 1 us supply ramp, against the started circuit's own o
 * Iref is read by a unit copy (drain at 0.4 V) through vpu.
 * The reference Iref_op is a separate operating point (op at vdda = {vdd}, nodesets in the live
 * state), not the transient's own end, so a generator that never starts fails.
-* Prints iref_op_na iref_5us_na iref_40us_na settle_err_pct (100 if Iref_op < 10 nA).
+* Prints iref_op_na iref_5us_na iref_40us_na settle_err_pct (100 if Iref_op < 10 nA) and
+* bgood_last_rise_us (bgood also shows a glitch while vdda is below about 1 V: see failures).
 vdd vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vvd vddd 0 {vddd}
 ven en0 0 0
@@ -28,7 +29,7 @@ vpu pud 0 0.4
 tran 20n 40u
 meas tran i5 find i(vpu) at=6u
 meas tran i40 find i(vpu) at=40u
-meas tran t_bg when v(bgood)=0.6 rise=1
+meas tran t_bg when v(bgood)=0.6 rise=last
 let t1 = i5
 set i5 = $&t1
 let t1 = i40
@@ -47,11 +48,11 @@ let settle_err_pct = 100*max(e5, e40)/iref_op
 if iref_op < 10e-9
   let settle_err_pct = 100
 end
-let bgood_rise_us = $tbg
+let bgood_last_rise_us = $tbg
 echo "iref_op_na = $&iref_op_na"
 echo "iref_5us_na = $&iref_5us_na"
 echo "iref_40us_na = $&iref_40us_na"
 echo "settle_err_pct = $&settle_err_pct"
-echo "bgood_rise_us = $&bgood_rise_us"
+echo "bgood_last_rise_us = $&bgood_last_rise_us"
 .endc
 .end

@@ -6,7 +6,8 @@ Notch-Thermo supply: pulse change across vdda 1.08 to 1.32 V at the run's temper
 .param vsa0 = {vdd} t_run = 2u t_start = 2.1u
 .include $ROOT/bench/convert_fixture.sp
 btemp tk 0 v=temper
-.options method=gear reltol=1e-4
+* abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 save v(pulse) v(tk)

@@ -5,18 +5,19 @@
 *   SCM      N1 (triode) under N2 (saturation); N2 takes N = 2 unit copies, N1 takes 3 Iref less the
 *            share drawn by Rx.
 *   VFCM     N4 (diode) and N3 share a gate; N3's source is Vx, so Vx = VGS4 - VGS3 (eq. 23), about
-*            3.5 phi_t, PTAT; both cascoded (N4cas diode sets vcn, N3cas at vcn).
+*            90 mV at 27 C, PTAT; both cascoded (N4cas diode sets vcn, N3cas at vcn).
 *   Rx       kit rppd from Vx to vss: a PTAT share Vx/Rx added to the nMOS specific current, which
 *            alone falls as T^-0.42 here (DR-1).
 *   mirror   pMOS unit copies (w=2u l=4u at vbp, cascode w=2u l=1u at vbpc); the N3 branch is the
 *            diode (vbp taken at the cascode's drain).
 *   Vref     the N4/N4cas stacked-diode voltage (eq. 27) made again on its own unit copy by two
-*            short wide diodes (Nr1, Nr2), sized for slope, so the loop and Vref are sized apart.
+*            weak-inversion diodes (Nr1, Nr2), sized for slope, so the loop and Vref are sized apart.
 *   start-up bgn (an Iref copy against a sink from an always-on pMOS, I0) is low while Iref is
-*            small: it opens Pst, which pulls vbp down into vg4; once Iref passes the sink, bgn is
-*            at vdda and Pst sits at VGS = +0.4 V (off); the same node gives bgood (DR-7).
+*            small: it opens Pst and Pstc, which pull vbp and vbpc down into vg4; once Iref passes
+*            the sink, bgn is at vdda and both sit at VSG = -0.4/-0.6 V (off); bgn also gives bgood
+*            (DR-7).
 *   charging one unit copy, steered by an nMOS pair into ramp (ramp_en high) or into the dump
-*            diode (ramp_en low) (DR-5); Cref = cap_cmim; Nsw (min L, narrow) empties Cref while
+*            diode (ramp_en low) (DR-5); Cref = cap_cmim; Nsw (min L, w=0.3u) empties Cref while
 *            ramp_en is low, gate from a vdda inverter (DR-6).
 * Ports: vdda vss ramp_en (vddd-level logic, high = ramp) ramp vref vbp vbpc bgood (vdda level)
 .subckt notch_core vdda vss ramp_en ramp vref vbp vbpc bgood
@@ -35,13 +36,18 @@ XP4  p4m  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XP4c vcn  vbpc p4m  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * ---- SCM (eqs. 10-22) ----
-* N1: triode, S = 1/20: with Rx's share it carries 3 Iref; long for a small specific current
-XN1  vx   vg2  vss  vss  sg13_lv_nmos w=1u l=20u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* N2: saturated, S = 1/6.7, carries 2 Iref; sets Iref together with N1 and Rx (about 170 nA)
-XN2  vg2  vg2  vx   vss  sg13_lv_nmos w=1u l=6.7u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* Rx: PTAT share Vx/Rx of N1's node current (DR-1); rppd: small TC (+170 ppm/K), +-10% corners
-* 900 um x 0.5 um (about 470 kohm): the share that makes Iref flat at typical (DR-1)
-XRx  vx   vss  vss  rppd w=0.5u l=900u
+* N1: triode, S = 1/34: long, so the nMOS specific current is the smaller part of the 3 Iref
+* at vx (about 45%) and Rx's PTAT share the larger
+XN1  vx   vg2  vss  vss  sg13_lv_nmos w=1u l=34u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* N2: saturated, S = 1/11.4 (N1's L/3, as before), carries 2 Iref; with N1 and Rx sets Iref
+* about 155-165 nA at 0 C
+XN2  vg2  vg2  vx   vss  sg13_lv_nmos w=1u l=11.4u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* Rx: PTAT share Vx/Rx of the vx node's current (DR-1); rppd: small TC (+170 ppm/K), the least
+* corner spread of the kit's resistors (+-10%; rsil +-14%, rhigh +-25%)
+* 700 um x 0.5 um (about 365 kohm): about 55% of the 3 Iref at vx, so Iref rises with T (about
+* +6% over 0-100 C at typical): the rise bends Cref*Vref/Iref against Vref's own upward bow and
+* the nMOS current's T^-0.42 (a flat Iref left the pulse 4.3 C off its line at slow)
+XRx  vx   vss  vss  rppd w=0.5u l=700u
 
 * ---- VFCM with cascodes (eqs. 23-25) ----
 * N4: diode, S = 2/3, near weak inversion (Vx close to phi_t ln K) yet VGS4 > 3 phi_t hot
@@ -63,17 +69,25 @@ XPb  vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1
 * ---- Vref: the stacked-diode voltage (eq. 27) on its own unit copy ----
 XPr  prm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XPrc vref vbpc prm  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* Nr2 over Nr1: short wide diodes in weak inversion, steepest dVref/dT per volt of Vref
-XNr2 vref vref vr1  vss  sg13_lv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
-XNr1 vr1  vr1  vss  vss  sg13_lv_nmos w=10u l=2u ad=3p as=3p pd=20.6u ps=20.6u
+* Nr2 over Nr1: weak-inversion diodes, l=4u: each keeps VGS above 3 phi_t at ff/100 C (l=2u let
+* Vref fall to 70 mV there, where the diodes leave saturation and dVref/dT sags to 1.1 mV/C)
+XNr2 vref vref vr1  vss  sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
+XNr1 vr1  vr1  vss  vss  sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
 * Cv: holds Vref against the comparator's kickback (about 0.45 Mohm source: tau about 0.5 us)
 XCv  vref vss cap_cmim w=25.8u l=25.8u
 
 * ---- start-up and bias-good (DR-7, DR-8) ----
-* Pon: always-on, narrow and long: I0 about 30-80 nA that does not come from Iref
-XPon nd0  vss  vdda vdda sg13_lv_pmos w=0.15u l=100u ad=0.045p as=0.045p pd=0.9u ps=0.9u
-XNd0 nd0  nd0  vss  vss  sg13_lv_nmos w=1u l=4u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* sink of bgn: half of I0 (about 20-45 nA, a quarter of Iref): bgn rises well before Iref is final
+* Pon: always-on, narrow: I0 about 100-200 nA that does not come from Iref; l=40u, not longer: its
+* channel charge must come up within the supply ramp (l=100u held nd0 at -0.6 V for 1 us; l=40u
+* still held it below 0 V until vdda reached 0.8 V: Cn0 below)
+XPon nd0  vss  vdda vdda sg13_lv_pmos w=0.15u l=40u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+XNd0 nd0  nd0  vss  vss  sg13_lv_nmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* Cn0: lifts nd0 with vdda during a fast supply ramp (96 fF x 1.2 V/us = 0.1 uA), more than
+* Pon's channel charge draws from nd0, so the sink is on before the pull-up can leak bgn high
+* (without it bgood read high for 0.4 us while Iref was zero); no part of the operating point
+XCn0 vdda nd0 cap_cmim w=8u l=8u
+* sink of bgn: a quarter of I0 (about 25-55 nA, a fifth to a third of Iref): bgn rises well before
+* Iref is final, and stays low while it is zero
 XNk1 bgn  nd0  vss  vss  sg13_lv_nmos w=0.5u l=4u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * pull-up of bgn: one unit copy of Iref
 XPg  pgm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -93,13 +107,15 @@ XPchc chg vbpc pchm vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * ramp_en enters on vdda: enb = not ramp_en (drives Nsw and the dump switch), en = ramp_en
 Xie1 enb  ramp_en vdda vss sg13g2_inv_1
 Xie2 en   enb  vdda vss sg13g2_inv_1
-* steering pair: minimum size, nMOS passes 0-0.4 V with its gate at vdda
-XNs1 chg  en   ramp vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9u ps=0.9u
-XNs2 chg  enb  dump vss  sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* steering pair: nMOS passes 0-0.5 V with its gate at vdda; l=0.13u, w=0.3u: the least off current
+* (Ns2 off takes its leakage from the charging current during the ramp)
+XNs1 chg  en   ramp vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XNs2 chg  enb  dump vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * dump: diode near the middle of the ramp's range, so chg moves little at the switch-over
 XNdp dump dump vss  vss  sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* Nsw: minimum L (least off current in this kit), narrow: R_on below 10 kohm at 1.08 V
+* Nsw: minimum L (least off current in this kit) and w=0.3u: at ff/100 C, VDS = 0.17 V it leaks
+* 0.34 nA (0.19% of Iref); w=0.15u leaks more (0.44 nA, narrow-width effect); reset 90-180 ns
 XNsw ramp enb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-* Cref: 4.3 pF (1.5 fF/um2): S >= 33 ns/C at ff/100 C with Iref about 180 nA, dVref/dT 1.5 mV/C
-XCr  ramp vss cap_cmim w=53.5u l=53.5u
+* Cref: 4.4 pF (1.5 fF/um2): S >= 33 ns/C at ff/100 C with Iref about 180 nA, dVref/dT 1.5 mV/C
+XCr  ramp vss cap_cmim w=54.2u l=54.2u
 .ends notch_core

@@ -1,0 +1,65 @@
+Notch-Thermo offset: comparator input offset before and after the start-up trim, logic in d_cosim
+* notch_core (its Vref, vbp and vbpc) and notch_comp, with notch_ctrl in d_cosim acting on cal and
+* trim. The comparator's + input is Vref plus a slow triangle from the bench (through 10 kohm),
+* the - input is Vref itself, so the threshold reads directly as the triangle's level:
+*   0-6 us    vdda rises (1 us), the generator settles; rst_n low: trim at mid code 16, cal = 0
+*   6-26 us   triangle -15 -> +15 -> -15 mV (3 mV/us): before_mv, the threshold at code 16
+*   27 us     rst_n rises: bias-good wait, settling, five SAR bits with cal = 1, ready
+*   47-79 us  triangle -4 -> +4 -> -4 mV (0.5 mV/us): after_mv, the threshold at the trimmed code
+* Each threshold is the mean of the triangle's level where trip rises and where it falls, which
+* cancels the comparator's delay to first order. Also prints trim_code, ready_us, and step_mv
+* (the threshold change per code between code 16 and the trimmed code, where they differ).
+.include $ROOT/bench/logic_fixture.sp
+
+vsa vdda 0 pwl(0 0 1u {vdd})
+vsd vddd 0 {vddd}
+vrst rstn_a 0 pwl(0 0 27u 0 27.001u 1)
+vconv conv_a 0 0
+* no conversion here: the flip-flop's pulse stays low, the ramp stays empty
+vpulse pulse 0 0
+vren ren 0 0
+
+xcore vdda 0 ren ramp vref vbp vbpc bgood notch_core
+xcomp vdda 0 inp vref cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip notch_comp
+
+* the bench's input: Vref plus the triangle, through a 10 kohm source impedance
+vtri trin 0 pwl(0 -15m 6u -15m 16u 15m 26u -15m 47u -4m 63u 4m 79u -4m)
+einp inps trin vref 0 1
+rinp inps inp 10k
+* abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+.control
+save v(trip) v(trin) v(ready) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
+tran 20n 80u 0 10n
+let n = length(time) - 1
+let vh = 0.5*v(vdda)[n]
+meas tran t_u1 when v(trip)=$&vh rise=1 td=6u
+meas tran t_d1 when v(trip)=$&vh fall=1 td=6u
+meas tran t_u2 when v(trip)=$&vh rise=1 td=47u
+meas tran t_d2 when v(trip)=$&vh fall=1 td=47u
+meas tran t_ready when v(ready)=0.5 rise=1
+meas tran v_u1 find v(trin) at=$&t_u1
+meas tran v_d1 find v(trin) at=$&t_d1
+meas tran v_u2 find v(trin) at=$&t_u2
+meas tran v_d2 find v(trin) at=$&t_d2
+let trim_code = 0
+let w = 1
+foreach k 0 1 2 3 4
+  let bk = v(tc$k)
+  let trim_code = trim_code + w*(bk[n] gt 0.5)
+  let w = 2*w
+end
+let before_mv = (v_u1 + v_d1)/2*1e3
+let after_mv = (v_u2 + v_d2)/2*1e3
+let ready_us = t_ready*1e6
+echo "before_mv = $&before_mv"
+echo "after_mv = $&after_mv"
+echo "trim_code = $&trim_code"
+echo "ready_us = $&ready_us"
+if trim_code ne 16
+  let step_mv = (before_mv - after_mv)/(16 - trim_code)
+  echo "step_mv = $&step_mv"
+end
+.endc
+.end
