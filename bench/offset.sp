@@ -30,7 +30,7 @@ rinp inps inp 10k
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
-save v(trip) v(trin) v(ready) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
+save v(vdda) v(trip) v(trin) v(ready) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
 tran 20n 80u 0 10n
 let n = length(time) - 1
 let vh = 0.5*v(vdda)[n]
