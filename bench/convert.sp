@@ -4,7 +4,7 @@ Notch-Thermo convert: one conversion of the whole analog IP, start and trim code
 * the conversion), pulse_us, vref_mv, iref_na (ramp current read from the ramp's slope and the
 * calibration cap), the ramp's rest level and Nsw's off current at Vref.
 .include $ROOT/netlist/notch_analog.sp
-.param vsa0 = 0 t_run = 12u t_start = 12.1u
+.param t_run = 12u t_start = 12.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
 * abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"

@@ -2,14 +2,14 @@
 * its supplies, the logic's signals as the logic would drive them, its loads, and a calibration cap.
 * Not a deck by itself: the decks .include it and give the sequence in .control.
 *
-* Sequence: vdda rises from vsa0 to {vdd} in 1 us while vddd is up; run rises at t_run and start
+* Sequence: vdda rises from 0 to {vdd} in 1 us while vddd is up; run rises at t_run and start
 * pulses one logic clock (10 ns) 100 ns later, as the logic's sequencer does (run before start).
-* The deck sets vsa0, t_run and t_start: convert starts from 0 V and waits for the start-up
-* (the start-up row asks 1% in 5 us after the ramp); the sweeps start from the live operating point.
+* The deck sets t_run and t_start; each conversion also
+* follows a real start-up (an operating point taken with vdda up can fail at slow, 0 C).
 * trim code, bench-driven (mid code 16 = trim4 high), as the logic holds it in reset
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 1
 
-vsa vdda 0 pwl(0 {vsa0} 1u {vdd})
+vsa vdda 0 pwl(0 0 1u {vdd})
 vsd vddd 0 {vddd}
 
 * Logic outputs: ideal levels with 1 ns edges into kit buffers on vddd, which drive the IP as

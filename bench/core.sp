@@ -13,8 +13,8 @@ core: Iref and Vref over temperature, supply sensitivity, current, Nsw leakage, 
 vdd vdda 0 {vdd}
 vdd2 vdda2 0 {vdd}
 vvd vddd 0 {vddd}
-* ramp_en: low, high from 1 us to 15.5 us (real edges through a kit buffer on vddd)
-ven ena 0 pwl(0 0 1u 0 1.02u {vddd} 15.5u {vddd} 15.52u 0)
+* ramp_en: low, high from 1 us to 19.5 us (the row's 20 us window) (real edges through a kit buffer on vddd)
+ven ena 0 pwl(0 0 1u 0 1.02u {vddd} 19.5u {vddd} 19.52u 0)
 xbe ramp_en ena vddd 0 sg13g2_buf_1
 * the core's own supply current through vic
 vic vdda vdac 0
@@ -72,7 +72,7 @@ echo "eps_vref_pct = $&eps_vref_pct"
 echo "eps_iref_pct = $&eps_iref_pct"
 alter vdd dc = $vnom
 * ramp time at the corner's temperature: ramp_en rises at 1 us, the ramp reaches Vref
-tran 20n 17u
+tran 20n 21u
 meas tran t_en when v(ramp_en)=0.5 rise=1
 meas tran t_x when v(ramp)=v(vref) cross=1
 let dt_us = (t_x - t_en)*1e6
@@ -89,7 +89,7 @@ let t1 = vpu#branch
 set i0 = $&t1
 let t1 = v(vref)
 set v0 = $&t1
-tran 20n 17u
+tran 20n 21u
 meas tran t_en0 when v(ramp_en)=0.5 rise=1
 meas tran t_x0 when v(ramp)=v(vref) cross=1
 let dt_0c_us = (t_x0 - t_en0)*1e6
@@ -114,7 +114,7 @@ let t1 = vpu#branch
 set i100 = $&t1
 let t1 = v(vref)
 set v100 = $&t1
-tran 20n 17u
+tran 20n 21u
 meas tran t_en100 when v(ramp_en)=0.5 rise=1
 meas tran t_x100 when v(ramp)=v(vref) cross=1
 let dt_100c_us = (t_x100 - t_en100)*1e6

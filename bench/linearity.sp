@@ -4,7 +4,7 @@ Notch-Thermo linearity: conversions at 0 to 100 C in 10 C steps, error against t
 * largest distance of pulse(T) from the line through pulse(0) and pulse(100), in C at that line's
 * slope; s0/s100 are the local sensitivities over 0-10 and 90-100 C.
 .include $ROOT/netlist/notch_analog.sp
-.param vsa0 = {vdd} t_run = 2u t_start = 2.1u
+.param t_run = 7u t_start = 7.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
 * abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
@@ -14,7 +14,7 @@ Notch-Thermo linearity: conversions at 0 to 100 C in 10 C steps, error against t
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref) v(ccal)
 foreach tc 0 10 20 30 40 50 60 70 80 90 100
   option temp=$tc
-  tran 10n 26u
+  tran 10n 28u
   meas tran t_st when v(start)=0.6 rise=1
   meas tran t_pr when v(pulse)=0.6 rise=1
   meas tran t_pf when v(pulse)=0.6 fall=1

@@ -1,9 +1,9 @@
 Notch-Thermo sens: pulse sensitivity, conversions at T-1 and T+1 C
 * The pulse width (as the host counts it) at one degree below and above the run's temperature;
-* sensitivity_ns_per_c = (pulse(T-1) - pulse(T+1))/2 in ns per C. Starts from the live operating
-* point (the start-up is the startup row's).
+* sensitivity_ns_per_c = (pulse(T-1) - pulse(T+1))/2 in ns per C. Each conversion starts from power-
+* up: vdda ramps in 1 us and the conversion starts 6 us later (the start-up row asks 1% in 5 us).
 .include $ROOT/netlist/notch_analog.sp
-.param vsa0 = {vdd} t_run = 2u t_start = 2.1u
+.param t_run = 7u t_start = 7.1u
 .include $ROOT/bench/convert_fixture.sp
 * the run's temperature, read back in .control
 btemp tk 0 v=temper
@@ -20,14 +20,14 @@ let thi = t0 + 1
 set tlov = $&tlo
 set thiv = $&thi
 option temp=$tlov
-tran 10n 26u
+tran 10n 28u
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
 let w = (t_pf - t_pr)*1e9
 set pw_lo = $&w
 destroy all
 option temp=$thiv
-tran 10n 26u
+tran 10n 28u
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
 let w = (t_pf - t_pr)*1e9

@@ -5,8 +5,9 @@ startup: Iref 5 us after a 1 us supply ramp, against the started circuit's own o
 * Iref is read by a unit copy (drain at 0.4 V) through vpu.
 * The reference Iref_op is a separate operating point (op at vdda = {vdd}, nodesets in the live
 * state), not the transient's own end, so a generator that never starts fails.
-* Prints iref_op_na iref_5us_na iref_40us_na settle_err_pct (100 if Iref_op < 10 nA) and
-* bgood_last_rise_us (bgood also shows a glitch while vdda is below about 1 V: see failures).
+* Prints iref_op_na iref_5us_na iref_40us_na settle_err_pct (100 if Iref_op < 10 nA),
+* bgood_first_rise_us and bgood_last_rise_us (equal when bgood rises once, with no glitch during
+* the supply ramp).
 vdd vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 vvd vddd 0 {vddd}
 ven en0 0 0
@@ -30,6 +31,9 @@ tran 20n 40u
 meas tran i5 find i(vpu) at=6u
 meas tran i40 find i(vpu) at=40u
 meas tran t_bg when v(bgood)=0.6 rise=last
+meas tran t_bg1 when v(bgood)=0.6 rise=1
+let t1 = t_bg1*1e6
+set tbg1 = $&t1
 let t1 = i5
 set i5 = $&t1
 let t1 = i40
@@ -53,6 +57,8 @@ echo "iref_op_na = $&iref_op_na"
 echo "iref_5us_na = $&iref_5us_na"
 echo "iref_40us_na = $&iref_40us_na"
 echo "settle_err_pct = $&settle_err_pct"
+let bgood_first_rise_us = $tbg1
+echo "bgood_first_rise_us = $&bgood_first_rise_us"
 echo "bgood_last_rise_us = $&bgood_last_rise_us"
 .endc
 .end

@@ -3,7 +3,7 @@ Notch-Thermo supply: pulse change across vdda 1.08 to 1.32 V at the run's temper
 * the corner's vdda for the local sensitivity. error_c = (largest - smallest pulse over the three
 * supplies) / sensitivity, in C.
 .include $ROOT/netlist/notch_analog.sp
-.param vsa0 = {vdd} t_run = 2u t_start = 2.1u
+.param t_run = 7u t_start = 7.1u
 .include $ROOT/bench/convert_fixture.sp
 btemp tk 0 v=temper
 * abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
@@ -20,13 +20,13 @@ set tlov = $&tlo
 set thiv = $&thi
 * local sensitivity at the corner's own supply
 option temp=$tlov
-tran 10n 26u
+tran 10n 28u
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
 let w = (t_pf - t_pr)*1e9
 set pw_tlo = $&w
 option temp=$thiv
-tran 10n 26u
+tran 10n 28u
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
 let w = (t_pf - t_pr)*1e9
@@ -38,7 +38,7 @@ foreach vs 108 120 132
   let vv = $vs/100
   alterparam vdd = $&vv
   reset
-  tran 10n 26u
+  tran 10n 28u
   meas tran t_pr when v(pulse)=0.6 rise=1
   meas tran t_pf when v(pulse)=0.6 fall=1
   let w = (t_pf - t_pr)*1e6
