@@ -22,8 +22,10 @@ $(VVP): $(RTL)
 
 # Verilator and Yosys (read_slang) must read the logic without complaint.
 lint: $(RTL)
-	verilator --lint-only -Wall -Wno-DECLFILENAME --top-module notch_ctrl rtl/notch_ctrl.sv
-	yosys -q -p 'read_slang rtl/notch_ctrl.sv; hierarchy -check -top notch_ctrl; synth -top notch_ctrl; stat' > build/rtl/yosys.log
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module notch_ctrl rtl/notch_ctrl.sv
+	verilator --lint-only -Wall --top-module notch_shim rtl/notch_shim.sv rtl/notch_ctrl.sv
+	yosys -q -p 'read_slang rtl/notch_ctrl.sv; hierarchy -check -top notch_ctrl; synth -top notch_ctrl; check -assert; stat' > build/rtl/yosys.log
 	echo "lint: Verilator and Yosys read rtl/notch_ctrl.sv"
 
 # Generated files equal what their generators make now.

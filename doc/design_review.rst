@@ -25,8 +25,10 @@ First review (DR-1 to DR-10)
        mobility exponent), so the pulse bows about 4-5 C from the endpoint line and the least
        sensitivity moves to the cold end.
      - serious
-     - Iref flattened in notch_core (see the netlist's header for the method used in this cut);
-       S printed at 0 C as well as at 100 C.
+     - A PTAT share Vx/Rx (kit rppd) added to the nMOS specific current. Flattening Iref alone
+       left 4.2 C at the slow corner, because Vref bows the other way; the share is now set so that
+       Iref rises 4-10% over 0-100 C and cancels Vref's bow (the design target of 1% flatness is
+       dropped for the linearity it served). S printed at 0 C as well as at 100 C.
      - linearity bench (Vref and Iref at each temperature, S at 0 and 100 C, error_c): row
        linearity at every corner (on the schematic until the core is drawn).
    * - DR-2

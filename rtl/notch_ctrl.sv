@@ -11,7 +11,7 @@
 // watchdog drops run, sets error (held until the next accepted conv) and returns to ready.
 // Losing bias-good at any time clears ready and restarts from the bias-good wait (re-trim).
 //
-// Comparator sense (block contract): trip = 1 when inp > inn + Vth(c), Vth rises with the code
+// Comparator sense (netlist/notch_comp.sp): trip = 1 when inp > inn + Vth(c), Vth rises with the code
 // c = trim; during cal inp = inn, so trip = 1 means the threshold is still below zero and the
 // trial bit is kept.
 //

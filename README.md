@@ -43,7 +43,35 @@ yet is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run of `signoff run signoff/notch.toml` (CI's command) on
+2026-12-23, on the schematic netlists: kit devices with junction areas, no extracted layout yet
+(the core is not drawn; see `signoff/pending`). "Worst" is the figure nearest its limit over the
+row's corners, temperatures and samples. Corners: typical tt/1.2 V/27 C, slow ss/1.08 V/0 C (R, C
+high), fast ff/1.32 V/100 C (R, C low); rows with temperatures run them at each corner's process
+and supply.
+
+| row | limit | worst | where | other corners | source |
+|---|---|---|---|---|---|
+| window (conversion window, 0-100 C) | ≤ 20 us | 15.5 us | slow, 0 C | 4.2-15.5 us over 33 runs | schematic |
+| sensitivity | ≥ 30 ns/C | 37.3 ns/C | fast, 100 C | (fast only) | schematic |
+| linearity (endpoint line, 0-100 C) | ≤ 3 C | 1.60 C | fast | typical 0.38, slow 1.36 C | schematic (row asks extracted core: pending) |
+| offset after trim, 30 samples, 27 C | ±1 mV | -0.45 mV | typical, sample 7 | -0.45 to +0.45 mV | schematic |
+| offset after trim, 3 samples a corner (own row, review case R2-2/R2-3) | ±1 mV | -0.55 mV | fast | typical -0.30, slow +0.28 mV | schematic |
+| offset before trim (reported) | none | 4.57 mV | typical | -3.44 to +4.57 mV over 30 samples | schematic |
+| startup (Iref 5 us after a 1 us ramp) | ≤ 1 % | 0.0004 % | slow, 27 C | 9 runs, all ≤ 0.0004 % | schematic |
+| supply (1.08-1.32 V at 27 C) | ≤ 3 C | 0.63 C | slow | typical 0.36, fast 0.36 C | schematic |
+| current (vdda, mean over a conversion) | ≤ 20 uA | 5.8 uA | typical, 27 C | (typical only) | schematic |
+| function_typ (host count against pulse) | ≤ 1 count | 0.85 count | typical | (typical only) | schematic |
+| function | ≤ 1 count | 0.85 count | typical | slow 0.40, fast 0.74 count | schematic |
+| stability (generator loop phase margin) | ≥ 45 deg | 90.4 deg | fast, 100 C | 90.4-91.6 deg over 6 runs | schematic |
+| model, logic, route, slack_slow, slack_fast | see limits | not built yet | | | pending |
+| window_stretch (stretch) | ≤ 10 us | 15.5 us, missed | slow, 0 C | 14 of 33 runs over 10 us | schematic |
+| linearity_model (stretch) | ≤ 1.5 C | not built yet | | | pending |
+
+The verdict of that run was SIGNOFF OPEN: every failed item stands in `signoff/pending`.
+In the system run at typical the logic raised ready 20.3 us after power-up and the host counted
+1005 clocks for a 10.06 us pulse. Noise figures are not given yet: they will be estimates from
+.noise (ngspice has no periodic noise analysis), made with the model.
 
 ## Integration rules
 
@@ -80,4 +108,19 @@ shared parts that decks include; `loop_copy.py` generates the opened core copy i
 
 ## CI time
 
-CI_TIME
+CI's wall time and each bench's CPU time at the slow corner (DR-10: mean run ≤ 1.5 min, none over
+3 min). CPU is user plus system time of one `signoff sim signoff/notch.toml BENCH --corner slow`
+run on one ngspice thread, 2026-12-23, two benches at a time on this 8-core machine:
+
+| bench | runs in CI | CPU of one run at slow |
+|---|---|---|
+| convert | 34 | 19 s (0 C) |
+| sens | 1 | 26 s (100 C) |
+| linearity | 3 | 129 s (11 conversions) |
+| supply | 3 | 60 s (5 conversions) |
+| startup | 9 | 2 s (0 C) |
+| loop | 6 | 2 s (0 C) |
+| offset | 39 | 33 s a sample (0 C) |
+| system | 3 | 36 s |
+
+Mean over the benches 38 s; none over 3 min. CI_WALL
