@@ -6,7 +6,8 @@ SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
 
-RTL      := rtl/notch_ctrl.sv rtl/notch_shim.sv
+# the shim first: its timescale then covers notch_ctrl too
+RTL      := rtl/notch_shim.sv rtl/notch_ctrl.sv
 VVP      := build/rtl/notch_shim.vvp
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -30,16 +30,23 @@ vpu pud 0 0.4
 tran 20n 40u
 meas tran i5 find i(vpu) at=6u
 meas tran i40 find i(vpu) at=40u
-meas tran t_bg when v(bgood)=0.6 rise=last
-meas tran t_bg1 when v(bgood)=0.6 rise=1
-let t1 = t_bg1*1e6
-set tbg1 = $&t1
+* bgood's rises, where it rises at all (a generator that never starts leaves it low: then the
+* rise times print as -1 and settle_err_pct still judges the start)
+set tbg1 = -1
+set tbg = -1
+let bgmax = vecmax(v(bgood))
+if bgmax gt 0.6
+  meas tran t_bg when v(bgood)=0.6 rise=last
+  meas tran t_bg1 when v(bgood)=0.6 rise=1
+  let t1 = t_bg1*1e6
+  set tbg1 = $&t1
+  let t1 = t_bg*1e6
+  set tbg = $&t1
+end
 let t1 = i5
 set i5 = $&t1
 let t1 = i40
 set i40 = $&t1
-let t1 = t_bg*1e6
-set tbg = $&t1
 * the reference: the started circuit's own operating point at vdda = {vdd}
 op
 let iref_op = i(vpu)

@@ -139,4 +139,6 @@ Second reading of the plan (R2-1 to R2-4)
      - The startup bench takes its reference Iref from a separate operating point of the started
        circuit and reports the larger of the errors at 5 us after the ramp and at 40 us, as an
        absolute value; a reference below 10 nA gives 100%.
-     - startup bench (row startup at every corner, 0/27/100 C).
+     - startup bench (row startup at every corner, 0/27/100 C); planted fault
+       startup_gates_on_vdda (the start-up devices' gates on the wrong net), which the row must
+       catch.

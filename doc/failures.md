@@ -68,6 +68,9 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   Fix: abstol 1e-13 and vntol 1e-7 in the conversion and logic benches.
 - **The operating point at slow, 0 C failed with vdda up (sweeps that started from it).** Fix:
   every conversion bench starts from vdda = 0 and waits 6 us after the 1 us ramp.
+- **The startup bench stopped with an ngspice error when bgood never rose** (a generator with its
+  start-up devices cut off), so such a fault read as a crash, not as a missed row. Fix: the bgood
+  rise times are measured only where bgood rises, and print -1 otherwise; settle_err_pct judges.
 - **The system bench's first read-out compared the last latched count with the second pulse.** With
   conv held high the IP converted four times in the run. Fix: each count is read 200 ns after its
   own pulse's fall.
