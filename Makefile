@@ -32,6 +32,7 @@ lint: $(RTL)
 # Generated files equal what their generators make now.
 generated:
 	python3 bench/loop_copy.py --check
+	python3 netlist/notch_comp_regular.py --check
 
 demo: rtl
 	signoff sim signoff/notch.toml system --corner typical

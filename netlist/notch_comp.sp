@@ -19,6 +19,9 @@
 * The end cell always goes to o1; with it, code 16 sits step/2 above the untrimmed comparator in
 * conversion (part of Vos) and exactly on it while cal = 1.
 * Digital inputs (vddd level) enter through inverters on vdda.
+* The regular runs of devices from the '---- tail' comment to the '---- steering' comment (tail
+* copies, pair, load, inverters, trim ladders) were typed out by netlist/notch_comp_regular.py,
+* which make test checks against this file; the rest is hand-written.
 *
 * Ports: vdda vss inp inn cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip
 .subckt notch_comp vdda vss inp inn cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip

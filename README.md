@@ -101,7 +101,8 @@ While designing, one bench at one corner: `signoff sim signoff/notch.toml BENCH 
 
 ## Layout of the repository
 
-netlist/ (blocks), rtl/ (logic and the d_cosim shim), bench/ (ngspice decks; `*_fixture.sp` are
+netlist/ (blocks; `notch_comp_regular.py` typed out the comparator's regular runs of unit
+devices, and `make test` checks them against the netlist), rtl/ (logic and the d_cosim shim), bench/ (ngspice decks; `*_fixture.sp` are
 shared parts that decks include; `loop_copy.py` generates the opened core copy inside
 `bench/loop.sp`), signoff/ (configuration, the locked limits' copy, pending list), doc/
 (design review, design failures), model/, layout/, flow/, tb/ (not built yet), tests/.
