@@ -43,8 +43,8 @@ yet is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/notch.toml` (CI's command) on
-2026-12-23, on the schematic netlists: kit devices with junction areas, no extracted layout yet
+Every figure below is from one run of `signoff run signoff/notch.toml` (CI's command, through
+`.ci/run` on a clean clone) on 2026-12-23, on the schematic netlists: kit devices with junction areas, no extracted layout yet
 (the core is not drawn; see `signoff/pending`). "Worst" is the figure nearest its limit over the
 row's corners, temperatures and samples. Corners: typical tt/1.2 V/27 C, slow ss/1.08 V/0 C (R, C
 high), fast ff/1.32 V/100 C (R, C low); rows with temperatures run them at each corner's process
@@ -124,4 +124,6 @@ run on one ngspice thread, 2026-12-23, two benches at a time on this 8-core mach
 | offset | 39 | 33 s a sample (0 C) |
 | system | 3 | 36 s |
 
-Mean over the benches 38 s; none over 3 min. CI_WALL
+Mean over the benches 38 s; none over 3 min. CI's wall time: 397 s (6.6 min) for `.ci/run` on a
+clean clone with an empty HOME, 8 cores, 2026-12-23 (the run on commit c50afaf's parent, with
+the same benches and netlists).
