@@ -7,9 +7,10 @@ digital supplies each 1.08 to 1.32 V. It turns the die temperature into one puls
 
 which the host counts at 100 MHz. A self-cascode MOSFET specific-current generator with
 voltage-follower current mirrors (after H. M. Hayasaka, *Integrated CMOS temperature sensor*,
-title translated from Portuguese, 2012, Chapter 3) gives a CTAT Vref from the MOS threshold and a
-flattened Iref; a cascoded pMOS copy of Iref charges a cap_cmim Cref; a trimmed comparator ends
-the pulse when the ramp reaches Vref. SystemVerilog logic trims the comparator's offset at every
+title translated from Portuguese, 2012, Chapter 3) gives a CTAT Vref from the MOS threshold and an
+Iref whose slight rise with temperature (a PTAT share through a kit resistor) cancels Vref's bow;
+a cascoded pMOS copy of Iref charges a cap_cmim Cref; a trimmed comparator ends the pulse when the
+ramp reaches Vref. SystemVerilog logic trims the comparator's offset at every
 power-up (five-bit successive approximation through cal switches) and sequences the conversions.
 
 This is the first cut: every block is transistors or kit cells, the logic runs with them through
@@ -21,7 +22,7 @@ yet is listed in `signoff/pending`, which CI prints.
 ```
  vdda ─┬──────────────────────────────────────────────────────────────┐
        │ notch_core                                                    │ notch_comp
-       │  SCM + VFCM generator, Iref flattening (rppd share), start-up │
+       │  SCM + VFCM generator, Iref shaping (rppd PTAT share), start-up│
        │  vref ────────────────────────────────────────────────────────┼──► inn   pMOS pair, nMOS mirror,
        │  vbp, vbpc (Iref copies) ─────────────────────────────────────┼──► tail  steered 5-bit trim,
        │  bgood ──► logic                                              │          half-step shift in cal,
@@ -105,7 +106,8 @@ netlist/ (blocks; `notch_comp_regular.py` typed out the comparator's regular run
 devices, and `make test` checks them against the netlist), rtl/ (logic and the d_cosim shim), bench/ (ngspice decks; `*_fixture.sp` are
 shared parts that decks include; `loop_copy.py` generates the opened core copy inside
 `bench/loop.sp`), signoff/ (configuration, the locked limits' copy, pending list), doc/
-(design review, design failures), model/, layout/, flow/, tb/ (not built yet), tests/.
+(design review, design failures), tests/faults/ (planted faults, each a patch that signoff
+applies to a copy). The model, the logic's bench, the flow and the layout are not built yet.
 
 ## CI time
 
@@ -124,6 +126,6 @@ run on one ngspice thread, 2026-12-23, two benches at a time on this 8-core mach
 | offset | 39 | 33 s a sample (0 C) |
 | system | 3 | 36 s |
 
-Mean over the benches 38 s; none over 3 min. CI's wall time: 397 s (6.6 min) for `.ci/run` on a
-clean clone with an empty HOME, 8 cores, 2026-12-23 (the run on commit c50afaf's parent, with
-the same benches and netlists).
+Mean over the benches 38 s; none over 3 min. CI's wall time: 349 s (5.8 min) for `.ci/run` on a
+clean clone of commit 4e5e342 with an empty HOME, 8 cores, 2026-12-23; an earlier run on the same
+benches and netlists took 397 s.
