@@ -35,7 +35,12 @@ generated:
 	python3 netlist/notch_comp_regular.py --check
 
 demo: rtl
-	signoff sim signoff/notch.toml system --corner typical
+	signoff sim signoff/notch.toml system --corner typical > build/demo.txt
+	echo "Whole IP at the typical corner (tt, 1.2 V, 27 C): vdda ramps in 1 us, rst_n rises at 2 us,"
+	echo "conv is held high: the logic trims the comparator, raises ready and converts back to back."
+	grep -E '^(ready_us|trim_code|nconv|error_seen|pulse1_us|count1|pulse_us|count|count_error) =' \
+	  build/signoff/notch.sim.system/spec/system/typical/run.log
+	tail -n 3 build/demo.txt
 
 signoff: rtl
 	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
