@@ -25,12 +25,18 @@ U = 'w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u'
 C = 'w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u'
 out = []
 o = out.append
+
+
+def unit_copies(main, cas, mid, drain, n, label):
+    """n cascoded unit copies of Iref into drain: main devices mainK at vbp, cascodes casK at vbpc."""
+    for i in range(n):
+        o('%s%d %s%d vbp vdda vdda sg13_lv_pmos %s $ %s' % (main, i, mid, i, U, label % (i+1, n)))
+        o('%s%d %s vbpc %s%d vdda sg13_lv_pmos %s $ its cascode' % (cas, i, drain, mid, i, C))
+
+
 o('*\n* ---- tail: 20 unit copies (w=2u l=4u at vbp + cascode w=2u l=1u at vbpc) = 20*Iref ----')
 o('* 20*Iref = 3 uA at 150 nA: 1.5 uA a side gives gm ~ 42 uS, twice the first cut, for the delay at 40 mV/us.')
-NT=P['NT']
-for i in range(NT):
-    o('xtu%d tx%d vbp vdda vdda sg13_lv_pmos %s $ tail unit copy %d/%d' % (i, i, U, i+1, NT))
-    o('xtc%d ts vbpc tx%d vdda sg13_lv_pmos %s $ its cascode' % (i, i, C))
+unit_copies('xtu', 'xtc', 'tx', 'ts', P['NT'], 'tail unit copy %d/%d')
 o('*\n* ---- pair: w=30u l=0.5u (6 fingers of 5u): 15 um^2 -> sigma(dVT) ~ 0.8 mV; half the first cut\'s width')
 o('* halves its drain capacitance on o1 (the delay); W/L = 60 keeps it near weak inversion at 1.5 uA;')
 o('* bulk to ts (no body effect, inputs from 50 mV to 0.4 V)')
@@ -44,16 +50,12 @@ o('*\n* ---- replica-biased inverter 1: two unit copies over one load finger (w=
 o('* the load carries ~12*Iref in 6 fingers (2*Iref a finger, 10 from the pair and ~2 from trim at mid')
 o('* code): the replica at 2*Iref has the same density and geometry, so it switches at the diode voltage')
 o('* d1 of the balanced pair over process and temperature (systematic offset ~0)')
-for i in range(P['NI1']):
-    o('xi1u%d i1x%d vbp vdda vdda sg13_lv_pmos %s $ unit copy %d/%d: pull-up of out1' % (i, i, U, i+1, P['NI1']))
-    o('xi1c%d out1 vbpc i1x%d vdda sg13_lv_pmos %s $ its cascode' % (i, i, C))
+unit_copies('xi1u', 'xi1c', 'i1x', 'out1', P['NI1'], 'unit copy %d/%d: pull-up of out1')
 o('xi1n out1 o1 vss vss sg13_lv_nmos w=%su l=%su %s $ replica: one load finger, 1.5 um^2 on o1' % (f(P['rw']), f(P['rl']), geom(P['rw'], P['rng'])))
 o('*\n* ---- inverter 2: four unit copies (0.6 uA pull-up: trip rises ~10-20 ns into a cell input) over a')
 o('* small nMOS: out1 swings rail to rail, so its switching point need not track the load; a small gate')
 o('* keeps out1 fast')
-for i in range(P['NI2']):
-    o('xi2u%d i2x%d vbp vdda vdda sg13_lv_pmos %s $ unit copy %d/%d: pull-up of trip' % (i, i, U, i+1, P['NI2']))
-    o('xi2c%d trip vbpc i2x%d vdda sg13_lv_pmos %s $ its cascode' % (i, i, C))
+unit_copies('xi2u', 'xi2c', 'i2x', 'trip', P['NI2'], 'unit copy %d/%d: pull-up of trip')
 o('xi2n trip out1 vss vss sg13_lv_nmos w=%su l=%su %s $ pull-down of trip: small gate on out1, switches ~0.4 V' % (f(P['i2w']), f(P['i2l']), geom(P['i2w'], 1)))
 o('*\n* ---- trim: four R-2R ladders of unit devices (all gates vbp, bulk vdda), outputs of equal weight joined ----')
 o('* leg k = 2 units in series (2R), series element = 1 unit (R), end = 2 units: each ladder draws one Iref')
