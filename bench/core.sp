@@ -1,15 +1,6 @@
 core: Iref and Vref over temperature, supply sensitivity, current, Nsw leakage, rest level, ramp time
-* notch_core with its next stages as loads: a comparator-like tail on vbp/vbpc (10 unit copies as
-* one device of 10 widths, into a diode nMOS), a pMOS gate on vref and on the ramp (the comparator's
-* inputs). ramp_en comes from a kit buffer on vddd. A unit copy (drain at 0.4 V) reads Iref.
-* A second core (xc2) has ramp_en high and its ramp forced to its own Vref: it gives the net current
-* into the ramp at Vref, hence Nsw's off current (DR-5).
-* Prints (the corner's own temperature first, then 0/50/100 C):
-*   reset_ns (Cref from Vref to < 0.1 mV)
-*   iref_na vref_mv idd_ua eps_vref_pct eps_iref_pct (vdda 1.08 -> 1.32 V) rest_uv nsw_off_na
-*   iref_0c_na iref_50c_na iref_100c_na iref_pp_pct vref_0c_mv vref_50c_mv vref_100c_mv
-*   dvdt_100c_mv_per_c dt_us (ramp time at the corner's temperature) dt_0c_us dt_100c_us
-*   s_100c_ns_per_c = (Cref/Iref)|dVref/dT| at 100 C, Cref/Iref from the ramp time at 100 C
+.include $ROOT/netlist/notch_comp.sp
+.include $ROOT/netlist/notch_wires.sp
 vdd vdda 0 {vdd}
 vdd2 vdda2 0 {vdd}
 vvd vddd 0 {vddd}
@@ -18,24 +9,33 @@ ven ena 0 pwl(0 0 1u 0 1.02u {vddd} 19.5u {vddd} 19.52u 0)
 xbe ramp_en ena vddd 0 sg13g2_buf_1
 * the core's own supply current through vic
 vic vdda vdac 0
-xc vdac 0 ramp_en ramp vref vbp vbpc bgood notch_core
-* comparator-like loads: tail of 10 unit copies, pMOS gates on vref and ramp, bgood into a kit cell
-xlt ltm vbp vdda vdda sg13_lv_pmos w=20u l=4u ad=6p as=6p pd=40.6u ps=40.6u
-xltc ltd vbpc ltm vdda sg13_lv_pmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u
-xltn ltd ltd 0 0 sg13_lv_nmos w=10u l=1u ad=3p as=3p pd=20.6u ps=20.6u
-xli1 ltd vref ltd vdda sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xli2 ltd ramp ltd vdda sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xc vdac 0 ramp_en ramp vref ibp ibc bgood notch_core
+* the next stage: the comparator (cal low, trim at code 16), the wires, bgood into a kit cell
+xcomp vdda 0 ramp vref cal trim0 trim1 trim2 trim3 trim4 ibp ibc trip notch_comp
+xw 0 ramp vref ibp ibc ramp_en trip bgood cal trim0 trim1 trim2 trim3 trim4 start run notch_wires
+vlo lo 0 0
+vhi hi 0 {vddd}
+xbrun run lo vddd 0 sg13g2_buf_1
+xbst start lo vddd 0 sg13g2_buf_1
+xbcal cal lo vddd 0 sg13g2_buf_1
+xbt0 trim0 lo vddd 0 sg13g2_buf_1
+xbt1 trim1 lo vddd 0 sg13g2_buf_1
+xbt2 trim2 lo vddd 0 sg13g2_buf_1
+xbt3 trim3 lo vddd 0 sg13g2_buf_1
+xbt4 trim4 hi vddd 0 sg13g2_buf_1
+xlt trip_l trip vddd 0 sg13g2_inv_1
 xlb bgy bgood vddd 0 sg13g2_inv_1
 * Iref probe: one unit copy, drain at 0.4 V
-xpu pum vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xpuc pud vbpc pum vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpu pum xc.vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpuc pud xc.vbpc pum vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vpu pud 0 0.4
-* second core: ramp_en high, ramp forced to its own vref (bench-side ideal follower)
+* second core: ramp_en high, ramp forced to its own vref (bench-side ideal follower); its bias
+* sinks draw from the supply
 ven2 en2 0 {vddd}
-xc2 vdda2 0 en2 ramp2 vref2 vbp2 vbpc2 bgood2 notch_core
+xc2 vdda2 0 en2 ramp2 vref2 vdda2 vdda2 bgood2 notch_core
 eramp ramp2 0 vref2 0 1
-xpu2 pum2 vbp2 vdda2 vdda2 sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xpuc2 pud2 vbpc2 pum2 vdda2 sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpu2 pum2 xc2.vbp vdda2 vdda2 sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpuc2 pud2 xc2.vbpc pum2 vdda2 sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 epu2 pud2 0 vref2 0 1
 .options method=gear reltol=1e-4
 .save v(ramp) v(vref) v(ramp_en) v(vdda) i(vpu) i(epu2) i(eramp) i(vic)

@@ -12,14 +12,14 @@ import sys
 
 NETLIST = "netlist/notch_core.sp"
 BENCH = "bench/loop.sp"
-HEAD = ".subckt notch_core vdda vss ramp_en ramp vref vbp vbpc bgood"
+HEAD = ".subckt notch_core vdda vss ramp_en ramp vref ibp ibc bgood"
 OPENED = [("XP3c vbp  vbpc p3m  vdda", "XP3c dd   vbpc p3m  vdda"),
           ("XN3c vbp  vcn  n3d  vss", "XN3c dd   vcn  n3d  vss")]
 
 
 def copy_of_core(src: str) -> str:
     body = src[src.index(HEAD):src.index(".ends notch_core")]
-    body = body.replace(HEAD, ".subckt core_tian vdda vss ramp_en ramp vref vbp vbpc bgood dd")
+    body = body.replace(HEAD, ".subckt core_tian vdda vss ramp_en ramp vref ibp ibc bgood vbp dd")
     for old, new in OPENED:
         if old not in body:
             raise SystemExit(f"loop_copy: '{old}' not found in {NETLIST}: open the loop by hand")

@@ -19,8 +19,8 @@ vconv conv_a 0 0
 vpulse pulse 0 0
 vren ren 0 0
 
-xcore vdda 0 ren ramp vref vbp vbpc bgood notch_core
-xcomp vdda 0 inp vref cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip notch_comp
+xcore vdda 0 ren ramp vref ibp ibc bgood notch_core
+xcomp vdda 0 inp vref cal trim0 trim1 trim2 trim3 trim4 ibp ibc trip notch_comp
 
 * the bench's input: Vref plus the triangle, through a 10 kohm source impedance
 vtri trin 0 pwl(0 -15m 6u -15m 16u 15m 26u -15m 47u -4m 63u 4m 79u -4m)

@@ -26,6 +26,17 @@
 * Ports: vdda vss inp inn cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip
 .subckt notch_comp vdda vss inp inn cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip
 *
+* ---- local bias: four cascoded unit diodes on vbp (the core sinks 4 Iref), a weak diode on vbpc (Iref) ----
+xlb0 lbx0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlc0 vbp vbpc lbx0 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlb1 lbx1 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlc1 vbp vbpc lbx1 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlb2 lbx2 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlc2 vbp vbpc lbx2 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlb3 lbx3 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlc3 vbp vbpc lbx3 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xlk vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ S = 1/16: vbpc about 0.2 V below the unit cascode's VSG
+*
 * ---- domain-entry inverters (vddd-level in, vdda-level out) and complements ----
 * first inverter: long, narrow pMOS so a vddd below vdda (input high = vddd) leaks little;
 * second inverter: minimum devices, it only drives switch gates.

@@ -19,8 +19,9 @@
 *   charging one unit copy, steered by an nMOS pair into ramp (ramp_en high) or into the dump
 *            diode (ramp_en low) (DR-5); Cref = cap_cmim; Nsw (min L, w=0.3u) empties Cref while
 *            ramp_en is low, gate from a vdda inverter (DR-6).
-* Ports: vdda vss ramp_en (vddd-level logic, high = ramp) ramp vref vbp vbpc bgood (vdda level)
-.subckt notch_core vdda vss ramp_en ramp vref vbp vbpc bgood
+* Ports: vdda vss ramp_en (vddd-level logic, high = ramp) ramp vref ibp ibc (the comparator's bias
+* sinks, 4 Iref and Iref) bgood (vdda level)
+.subckt notch_core vdda vss ramp_en ramp vref ibp ibc bgood
 
 * ---- pMOS mirror: every copy is the unit copy (w=2u l=4u main, w=2u l=1u cascode) ----
 * N3 branch, the diode: l=4u for output resistance and matching; vbp at the cascode drain
@@ -97,9 +98,35 @@ XPst vg4  bgn  vbp  vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps
 * Pstc: the same for vbpc, so the cascodes open at once (without it vbpc waits on Nb and the
 * start takes 3 us); off with VSG = vbpc - vdda (about -0.6 V)
 XPstc vg4 bgn  vbpc vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-* bgood: bgn through two vdda inverters
+* ---- supply level: a replica of the comparator's input branch ----
+* unit copy and cascode into a pMOS at three times the pair's current density with its gate on
+* vref: its current holds only while vdda clears vref + VSG + the copy's saturation, with about
+* 30-40 mV to spare over the pair itself
+XPl  plm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPlc pls  vbpc plm  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPlr pld  vref pls  pls  sg13_lv_pmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XNl  pld  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNlm low  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* pull-up of low against the replica's current: 0.6 Iref, plus 0.15 Iref while bgood is low
+* (hysteresis: the replica must reach 0.75 Iref to raise bgood, and fall under 0.6 Iref to drop it)
+XPh1 phm  vbp  vdda vdda sg13_lv_pmos w=1.2u l=4u ad=0.36p as=0.36p pd=2.8u ps=2.8u
+XPh1c low vbpc phm  vdda sg13_lv_pmos w=1.2u l=1u ad=0.36p as=0.36p pd=2.8u ps=2.8u
+XPh2 phm2 vbp  vdda vdda sg13_lv_pmos w=0.3u l=4u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XPh2s low bgood phm2 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* bgood: Iref good (bgn high) and supply level good (low low)
 Xib1 bgb  bgn  vdda vss sg13g2_inv_1
-Xib2 bgood bgb vdda vss sg13g2_inv_1
+Xib2 bgood bgb low vdda vss sg13g2_nor2_1
+
+* ---- comparator bias: one unit copy into an nMOS diode; its equal copies sink ibp (4 Iref) and ibc ----
+* outside the generator's loop, so the comparator's gates no longer load vbp
+XPn  pnm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPnc vnb  vbpc pnm  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XNbd vnb  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi1 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi2 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi3 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi4 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi5 ibc  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * ---- charging path (DR-5, DR-6) ----
 XPch pchm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u

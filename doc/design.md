@@ -1,0 +1,119 @@
+# Notch-Thermo design
+
+Notch-Thermo turns the die temperature into one pulse of width Δt = Cref·Vref/Iref, counted by the
+host at 100 MHz. This note describes the circuit as built, with the changes that follow the review
+of the first cut (comparator bias, trim step, bias-good level, error flag). Figures quoted as
+"first cut" come from `signoff sim signoff/notch.toml core` at the three corners on commit d76be70
+(schematic, stand-in loads).
+
+## Blocks
+
+| block | ports | content |
+|---|---|---|
+| notch_core | vdda vss ramp_en ramp vref ibp ibc bgood | generator, Vref, charging path, Cref, Nsw, bias-good with supply level, bias sinks for the comparator |
+| notch_comp | vdda vss inp inn cal trim0..trim4 ibp ibc trip | local bias, degenerated pMOS pair with split tail, nMOS mirror load, steered trim into the sources, cal switches, two replica-biased inverters |
+| notch_pulse | vddd vss start run trip pulse ramp_en | kit cells: DFF with D = 1, CLK = start, reset while trip is high or run is low |
+| notch_wires | the nets between blocks | estimated wire capacitance of each net between blocks, with its route length |
+| notch_analog | vdda vddd vss start run cal trim0..4 pulse trip bgood | the blocks wired (benches include it) |
+| notch_ctrl | clk rst_n conv trip pulse bgood → cal trim[4:0] run start ready error trim_code[4:0] | synchronisers, bias-good wait, settle, SAR trim, sequencer, watchdog |
+
+## Timing core
+
+The generator is the self-cascode specific-current generator with voltage-follower current mirrors
+(*Integrated CMOS temperature sensor*, Chapter 3): N1 (triode) under N2 (saturated), N3/N4 with
+cascodes, and a pMOS mirror of unit copies (w = 2 µm, l = 4 µm, cascode w = 2 µm, l = 1 µm) at vbp
+and vbpc. A kit rppd resistor from Vx adds a PTAT share, so Iref rises 4-10% over 0-100 C and
+cancels the bow of Vref (first cut: Iref 154-181 nA, Vref 474 mV at slow 0 C to 168 mV at fast
+100 C). Vref is made on its own unit copy by two stacked weak-inversion nMOS diodes and held by a
+cap_cmim. The charging current is one cascoded unit copy, steered by an nMOS pair into the ramp
+(ramp_en high) or into a dump diode. Cref is one cap_cmim of 4.4 pF; Nsw (w = 0.3 µm, minimum L)
+empties it while ramp_en is low.
+
+**Start-up.** An always-on long pMOS feeds a small nMOS sink (I0, 100-200 nA, not from Iref). A
+unit copy of Iref pulls the node bgn up against a quarter of I0. While bgn is low, two small pMOS
+devices pull vbp and vbpc down into vg4 and start the loop; once Iref passes the sink, bgn rises and
+they are off with VSG ≈ −0.4 and −0.6 V.
+
+**Comparator bias (changed).** In the first cut the comparator's tail, inverters and trim ladders
+hung about a hundred unit gates on vbp, which moved the generator's dominant pole down: Iref 5 µs
+after a 1 µs ramp was 2.1-2.7% off at slow. Now vbp and vbpc drive only the core's own copies
+(seven units and the start-up devices). The core gives the comparator two current sinks instead:
+one cascoded pMOS unit copy of Iref feeds an nMOS diode (w = 4 µm, l = 6 µm, the N4 geometry) whose
+gate drives four equal nMOS copies (ibp, 4·Iref) and one more (ibc, 1·Iref). That diode node is
+outside the generator's loop and settles in about 0.3 µs (five 24 µm² gates against one unit's gm
+at 150 nA). In the comparator, ibp sinks from four parallel unit pMOS diodes (vbp_l, each taken at
+its cascode's drain as in the core's N3 branch) and ibc from a weak pMOS diode (w = 0.5 µm,
+l = 8 µm) that sets vbpc_l about 0.2 V below the unit cascode's VSG. The local node vbp_l carries
+the comparator's hundred gates (about 8 pF) against four units' gm (about 18 µS): τ ≈ 0.45 µs, so
+it is settled well inside the logic's 5.12 µs settling time. The start-up row is designed for
+≤ 0.5% with the real comparator as the load.
+
+**Bias-good with supply level (changed).** bgood rose with Iref when vdda was only 0.15-0.6 V, so
+a host that released rst_n early had the trim decided on a dead comparator (−6.8 mV kept at
+typical, −13.5 mV at fast). bgood is now the AND of two conditions, both on vdda:
+
+- Iref good: a unit copy of Iref against the quarter-I0 sink, as before;
+- supply level: a headroom replica of the comparator's input branch, one cascoded unit copy of
+  Iref through a pMOS of the pair's geometry with its gate at vref into an nMOS sink of
+  0.75·Iref. While vdda is too low for the unit copy to stay saturated above vref + VSG, its
+  current falls below the sink and the node drops. bgood feeds back to cut the sink to 0.6·Iref
+  while it is high, which gives the level a hysteresis of 30-60 mV.
+
+Targets: the level rises between the comparator's own least working supply plus 30 mV and 1.05 V
+at every corner and temperature, falls 30-60 mV lower, and draws ≤ 0.3 µA. The replica tracks
+Vref, VSG and the saturation voltages over process and temperature, so its margin to the
+comparator's need is the same at every corner. The port rule (rst_n low until vdda ≥ 1.08 V)
+stays as a second guard. Losing bgood clears ready, and the logic re-trims.
+
+## Comparator
+
+A pMOS-input pair with an nMOS mirror load, a single-ended output o1 and two replica-biased
+inverters (*Integrated CMOS temperature sensor*, section 3.2.2, Fig. 30) gives trip on vdda.
+The pair is w = 30 µm, l = 0.5 µm (σ(Vos) ≈ 2 mV seen over the first cut's samples), bulk to its
+own source.
+
+**Trim step flat in temperature (changed).** The first cut steered binary cells into the two load
+nodes, so the step was (I_cell/I_tail)·2nφt and followed absolute temperature: a part trimmed at
+27 C to code 12 read −0.26 mV there and −1.10 mV at 100 C. Now the tail is split into two equal
+halves (ten unit copies from vbp_l/vbpc_l each) on the sources ts1 and ts2, joined by a kit rppd
+resistor Rs, and each binary trim cell is steered into ts1 or ts2. At the trip point the two drain
+currents are equal, so Rs carries half the difference of the injected currents and the threshold
+moves by
+
+    ΔVth = (ΣI_ts1 − ΣI_ts2)·Rs/2,   one LSB cell moved from ts2 to ts1: I_lsb·Rs
+
+which is a product of a current and a resistance with no φt in it. Target step 0.7-0.9 mV with
+I_lsb = Iref/4 and Rs ≈ 20 kΩ (gm·Rs/2 ≈ 0.4, so the pair's transconductance falls to about 0.7 of
+the undegenerated one). What still moves with temperature: Iref's own tilt (+4-10% over 0-100 C),
+the resistor's TC (rppd about +0.02%/K) and the part of the offset that comes from the load's
+mismatch referred through 1/gm. Budget over 0-100 C for any power-up temperature: residual ±½
+step plus drift ≤ 0.7 mV. Cells are still binary fractions of unit copies (MOS R-2R ladders at
+vbp_l), so the step does not follow the supply. A half cell moves from ts1 to ts2 while cal is
+high, lowering the threshold by half a step during the search only (residual ±½ step in
+conversion).
+
+**Timing.** T_BIT = 256 clocks rests on the decision time at 0.2 mV overdrive from saturation at
+the slow corner; the delay at the ramp's slope is ≤ 200 ns (target 100 ns) and changes ≤ 10 ns
+over 1.08-1.32 V. These become project rows of the comparator bench at every corner.
+
+## Logic
+
+The sequences are those of the plan: bias-good wait, 512 clocks of settling, five SAR bits of 256
+clocks with cal high, 32 clocks of guard, ready; conv sampled while ready raises run, start follows
+once the synchronised trip has read low twice, the pulse must rise within 4 clocks and fall before
+the 2048-clock watchdog, then 32 clocks of reset.
+
+**Error flag (changed).** error describes the last conversion. It is set when that conversion is
+cut by bias loss (bgood lost while run is high), a missed rise or the watchdog, it is cleared only
+when a conversion ends normally, and it is never cleared when conv is accepted. In the first cut,
+losing bgood during a conversion dropped run and cut the pulse with error unchanged, so the host
+read a short pulse as good; and with conv held high, error was cleared one conversion later
+(330 ns after it was set).
+
+## Wire estimates
+
+Every net between blocks (ramp, vref, ibp, ibc, ramp_en, trip, bgood, cal, trim0-4, start, run)
+and the nets across a block (vbp, vbpc inside the core, out1 inside the comparator) carry a wire
+capacitance from an estimated route length times the kit's per-µm capacitance of the routing
+metal. Nets between blocks are in notch_wires, with each length beside its capacitor. Once the
+core is drawn, its own nets take their capacitance from the extraction.
