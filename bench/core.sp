@@ -26,16 +26,16 @@ xbt4 trim4 hi vddd 0 sg13g2_buf_1
 xlt trip_l trip vddd 0 sg13g2_inv_1
 xlb bgy bgood vddd 0 sg13g2_inv_1
 * Iref probe: one unit copy, drain at 0.4 V
-xpu pum xc.vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xpuc pud xc.vbpc pum vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpu pum xc.vbp vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xpuc pud xc.vbpc pum vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 vpu pud 0 0.4
 * second core: ramp_en high, ramp forced to its own vref (bench-side ideal follower); its bias
 * sinks draw from the supply
 ven2 en2 0 {vddd}
 xc2 vdda2 0 en2 ramp2 vref2 vdda2 vdda2 bgood2 notch_core
 eramp ramp2 0 vref2 0 1
-xpu2 pum2 xc2.vbp vdda2 vdda2 sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xpuc2 pud2 xc2.vbpc pum2 vdda2 sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpu2 pum2 xc2.vbp vdda2 vdda2 sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xpuc2 pud2 xc2.vbpc pum2 vdda2 sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 epu2 pud2 0 vref2 0 1
 .options method=gear reltol=1e-4
 .save v(ramp) v(vref) v(ramp_en) v(vdda) i(vpu) i(epu2) i(eramp) i(vic)

@@ -25,8 +25,8 @@ xlt trip_l trip vddd 0 sg13g2_inv_1
 xlb bgood_l bgood vddd 0 sg13g2_inv_1
 
 * probes: a unit copy of Iref on the core's mirror, one on the comparator's local bias
-xpu pum xc.vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xpuc pud xc.vbpc pum vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+xpu pum xc.vbp vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xpuc pud xc.vbpc pum vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 vpu pud 0 0.4
 xpc pcd ibp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vpc pcd 0 0.4

@@ -23,18 +23,20 @@
 * sinks, 4 Iref and Iref) bgood (vdda level)
 .subckt notch_core vdda vss ramp_en ramp vref ibp ibc bgood
 
-* ---- pMOS mirror: every copy is the unit copy (w=2u l=4u main, w=2u l=1u cascode) ----
+* ---- pMOS mirror: every copy is the unit copy (w=2u l=4u main, w=2u l=1u cascode), drawn as two
+* fingers placed apart in a common-centroid array (the kit's narrow-width effect makes a 1u finger
+* carry about 7% more per um than a 2u one, so the schematic names the fingers) ----
 * N3 branch, the diode: l=4u for output resistance and matching; vbp at the cascode drain
-XP3  p3m  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XP3c vbp  vbpc p3m  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XP3  p3m  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XP3c vbp  vbpc p3m  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * N2 branch: N = 2 unit copies into the SCM's diode
-XP1a p1am vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XP1ac vg2 vbpc p1am vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XP1b p1bm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XP1bc vg2 vbpc p1bm vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XP1a p1am vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XP1ac vg2 vbpc p1am vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XP1b p1bm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XP1bc vg2 vbpc p1bm vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * N4 branch: one unit copy into the N4cas/N4 diode stack
-XP4  p4m  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XP4c vcn  vbpc p4m  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XP4  p4m  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XP4c vcn  vbpc p4m  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * ---- SCM (eqs. 10-22) ----
 * N1: triode, S = 1/34: long, so the nMOS specific current is the smaller part of the 3 Iref
@@ -68,8 +70,8 @@ XNbc vbpc vcn  nbm  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XPb  vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * ---- Vref: the stacked-diode voltage (eq. 27) on its own unit copy ----
-XPr  prm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XPrc vref vbpc prm  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPr  prm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XPrc vref vbpc prm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * Nr2 over Nr1: weak-inversion diodes, l=4u: each keeps VGS above 3 phi_t at ff/100 C (l=2u let
 * Vref fall to 70 mV there, where the diodes leave saturation and dVref/dT sags to 1.1 mV/C)
 XNr2 vref vref vr1  vss  sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
@@ -91,8 +93,8 @@ XCn0 vdda nd0 cap_cmim w=8u l=8u
 * Iref is final, and stays low while it is zero
 XNk1 bgn  nd0  vss  vss  sg13_lv_nmos w=0.5u l=4u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * pull-up of bgn: one unit copy of Iref
-XPg  pgm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XPgc bgn  vbpc pgm  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPg  pgm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XPgc bgn  vbpc pgm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * Pst: start-up device, vbp into vg4 while bgn is low; off with VSG = vbp - vdda (about -0.4 V)
 XPst vg4  bgn  vbp  vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * Pstc: the same for vbpc, so the cascodes open at once (without it vbpc waits on Nb and the
@@ -102,8 +104,8 @@ XPstc vg4 bgn  vbpc vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps
 * unit copy and cascode into a pMOS at three times the pair's current density with its gate on
 * vref: its current holds only while vdda clears vref + VSG + the copy's saturation, with about
 * 30-40 mV to spare over the pair itself
-XPl  plm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XPlc pls  vbpc plm  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPl  plm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XPlc pls  vbpc plm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPlr pld  vref pls  pls  sg13_lv_pmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XNl  pld  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNlm low  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -119,8 +121,8 @@ Xib2 bgood bgb low vdda vss sg13g2_nor2_1
 
 * ---- comparator bias: one unit copy into an nMOS diode; its equal copies sink ibp (4 Iref) and ibc ----
 * outside the generator's loop, so the comparator's gates no longer load vbp
-XPn  pnm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XPnc vnb  vbpc pnm  vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPn  pnm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XPnc vnb  vbpc pnm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XNbd vnb  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi1 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi2 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -129,20 +131,24 @@ XNi4 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi5 ibc  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 
 * ---- charging path (DR-5, DR-6) ----
-XPch pchm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XPchc chg vbpc pchm vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XPch pchm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XPchc chg vbpc pchm vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 * ramp_en enters on vdda: enb = not ramp_en (drives Nsw and the dump switch), en = ramp_en
 Xie1 enb  ramp_en vdda vss sg13g2_inv_1
 Xie2 en   enb  vdda vss sg13g2_inv_1
 * steering pair: nMOS passes 0-0.5 V with its gate at vdda; l=0.13u, w=0.3u: the least off current
 * (Ns2 off takes its leakage from the charging current during the ramp)
 XNs1 chg  en   ramp vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XNs2 chg  enb  dump vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* Ns2 stacked: off during the ramp, its leakage is taken from the charging current
+XNs2 chg  enb  ns2m vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XNs2b ns2m enb dump vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * dump: diode near the middle of the ramp's range, so chg moves little at the switch-over
 XNdp dump dump vss  vss  sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* Nsw: minimum L (least off current in this kit) and w=0.3u: at ff/100 C, VDS = 0.17 V it leaks
-* 0.34 nA (0.19% of Iref); w=0.15u leaks more (0.44 nA, narrow-width effect); reset 90-180 ns
-XNsw ramp enb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* Nsw: two minimum-L devices in series (the least off current in this kit; one w=0.3u device and
+* a single Ns2 leaked 0.36% of Iref at ff/100 C, the stacks 0.22%); w=0.6u each keeps R_on, so the
+* reset of Cref stays 60-140 ns
+XNsw ramp enb  nswm vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+XNsw2 nswm enb vss  vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
 * Cref: 4.4 pF (1.5 fF/um2): S >= 33 ns/C at ff/100 C with Iref about 180 nA, dVref/dT 1.5 mV/C
 XCr  ramp vss cap_cmim w=54.2u l=54.2u
 .ends notch_core
