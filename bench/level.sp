@@ -1,14 +1,17 @@
-level: vdda at which bgood rises and falls, slow supply ramp up and down, comparator current there
+level: vdda at which bgood rises and falls, and the comparator's threshold there
 .include $ROOT/netlist/notch_comp.sp
 .include $ROOT/netlist/notch_wires.sp
-vdd vdda 0 pwl(0 0 20u 0.5 220u 1.32 420u 0.5)
+vdd vdda 0 dc {vdd} pwl(0 0 20u 0.4 250u 1.32 480u 0.4)
 vvd vddd 0 {vddd}
 
-* core and its next stage, the comparator on its own branch of vdda (vcc reads its current)
+* core and its next stage, the comparator on its own branch of vdda (vcc reads its current); the
+* comparator's + input comes from the bench through 10 kohm, so its threshold can be swept
 xc vdda 0 ramp_en ramp vref ibp ibc bgood notch_core
 vcc vdda vddc 0
-xcomp vddc 0 ramp vref cal trim0 trim1 trim2 trim3 trim4 ibp ibc trip notch_comp
-xw 0 ramp vref ibp ibc ramp_en trip bgood cal trim0 trim1 trim2 trim3 trim4 start run notch_wires
+xcomp vddc 0 inp vref cal trim0 trim1 trim2 trim3 trim4 ibp ibc trip notch_comp
+vin vins 0 0
+rin vins inp 10k
+xw 0 inp vref ibp ibc ramp_en trip bgood cal trim0 trim1 trim2 trim3 trim4 start run notch_wires
 
 * logic held in reset: ramp_en, run, start and cal low, trim at code 16 (kit buffers on vddd)
 vlo lo 0 0
@@ -17,31 +20,75 @@ xben ramp_en lo vddd 0 sg13g2_buf_1
 xbrun run lo vddd 0 sg13g2_buf_1
 xbst start lo vddd 0 sg13g2_buf_1
 xbcal cal lo vddd 0 sg13g2_buf_1
-xbt0 trim0 lo vddd 0 sg13g2_buf_1
-xbt1 trim1 lo vddd 0 sg13g2_buf_1
-xbt2 trim2 lo vddd 0 sg13g2_buf_1
-xbt3 trim3 lo vddd 0 sg13g2_buf_1
-xbt4 trim4 hi vddd 0 sg13g2_buf_1
+vtl tl 0 0
+vth th 0 {vddd}
+xbt0 trim0 tl vddd 0 sg13g2_buf_1
+xbt1 trim1 tl vddd 0 sg13g2_buf_1
+xbt2 trim2 tl vddd 0 sg13g2_buf_1
+xbt3 trim3 tl vddd 0 sg13g2_buf_1
+xbt4 trim4 th vddd 0 sg13g2_buf_1
 xlt trip_l trip vddd 0 sg13g2_inv_1
 xlb bgood_l bgood vddd 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4
-.save v(bgood) v(vdda) i(vcc)
+.save v(bgood) v(vdda) i(vcc) v(trip) v(vref) v(vddd)
 .control
-tran 50n 420u 0 50n
-* the first rise during the slow ramp, after the supply has passed 0.73 V (a glitch as the
-* generator wakes is the startup bench's subject)
-meas tran t_r when v(bgood)=0.5 rise=1 td=30u
-meas tran t_f when v(bgood)=0.5 fall=1 td=220u
+tran 50n 480u 0 50n
+* the last rise on the way up and the last fall on the way down
+meas tran t_r when v(bgood)=0.5 rise=last
+meas tran t_f when v(bgood)=0.5 fall=last
 meas tran icc_on find i(vcc) at=t_r
-meas tran icc_full find i(vcc) at=161.46u
-let von = 0.5 + (t_r - 20u)/200u*0.82
-let voff = 1.32 - (t_f - 220u)/200u*0.82
+meas tran icc_full find i(vcc) at=196u
+let von = 0.4 + (t_r - 20u)/230u*0.92
+let voff = 1.32 - (t_f - 250u)/230u*0.92
 let hyst_mv = (von - voff)*1e3
 let comp_current_at_on_pct = 100*icc_on/icc_full
 echo "von = $&von"
 echo "voff = $&voff"
 echo "hyst_mv = $&hyst_mv"
 echo "comp_current_at_on_pct = $&comp_current_at_on_pct"
+let t1 = von
+set v_on = $&t1
+let t1 = v(vddd)[0]
+set vdd_d = $&t1
+
+* thresholds at codes 0, 16 and 31, just above the level and at 1.2 V (static sweeps of the +
+* input around Vref); the largest change is the trim's error when it is decided at the level
+set dmax = 0
+foreach code 0 16 31
+  alter vth dc = 0
+  alter vtl dc = 0
+  if $code ge 16
+    alter vth dc = $vdd_d
+  end
+  if $code eq 31
+    alter vtl dc = $vdd_d
+  end
+  foreach k 1 2
+    set supply = $v_on
+    if $k eq 2
+      set supply = 1.2
+    end
+    alter vdd dc = $supply
+    op
+    let t1 = v(vref)
+    set vr = $&t1
+    let t1 = v(vref) - 0.02
+    set lo = $&t1
+    let t1 = v(vref) + 0.02
+    set hi = $&t1
+    dc vin $lo $hi 0.05m
+    let vh = 0.5*$supply
+    meas dc th when v(trip)=$&vh rise=1
+    let t1 = th - $vr
+    set th$k = $&t1
+  end
+  let d = abs($th1 - $th2)*1e3
+  echo "dvth_code{$code}_mv = $&d"
+  if d gt $dmax
+    set dmax = $&d
+  end
+end
+echo "dvth_max_mv = $dmax"
 .endc
 .end

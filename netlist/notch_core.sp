@@ -119,16 +119,23 @@ XPh2s low bgood phm2 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u 
 Xib1 bgb  bgn  vdda vss sg13g2_inv_1
 Xib2 bgood bgb low vdda vss sg13g2_nor2_1
 
-* ---- comparator bias: one unit copy into an nMOS diode; its equal copies sink ibp (4 Iref) and ibc ----
-* outside the generator's loop, so the comparator's gates no longer load vbp
+* ---- comparator bias: one unit copy into an N4/N4cas diode stack; its cascoded copies sink ibp (4 Iref) and ibc ----
+* outside the generator's loop, so the comparator's gates no longer load vbp; cascoded, so a sink's
+* current does not follow vdda through its drain (uncascoded: +10% over 1.08-1.32 V)
 XPn  pnm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XPnc vnb  vbpc pnm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XPnc vnbc vbpc pnm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+XNbdc vnbc vnbc vnb vss sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XNbd vnb  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi1 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi2 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi3 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi4 ibp  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi5 ibc  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi1 ni1  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi1c ibp vnbc ni1  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi2 ni2  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi2c ibp vnbc ni2  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi3 ni3  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi3c ibp vnbc ni3  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi4 ni4  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi4c ibp vnbc ni4  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi5 ni5  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi5c ibc vnbc ni5  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ---- charging path (DR-5, DR-6) ----
 XPch pchm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
