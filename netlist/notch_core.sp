@@ -101,9 +101,9 @@ XPst vg4  bgn  vbp  vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps
 * start takes 3 us); off with VSG = vbpc - vdda (about -0.6 V)
 XPstc vg4 bgn  vbpc vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * ---- supply level: a replica of the comparator's input branch ----
-* unit copy and cascode into a pMOS at three times the pair's current density with its gate on
-* vref: its current holds only while vdda clears vref + VSG + the copy's saturation, with about
-* 30-40 mV to spare over the pair itself
+* unit copy and cascode into a pMOS at about twenty times the pair's current density, gate on vref:
+* its current holds only while vdda clears vref + VSG + the copy's saturation, with 80-120 mV to
+* spare over the pair (a replica at the pair's own density rose where the trim step had moved 3 mV)
 XPl  plm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPlc pls  vbpc plm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPlr pld  vref pls  pls  sg13_lv_pmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
