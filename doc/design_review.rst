@@ -142,3 +142,144 @@ Second reading of the plan (R2-1 to R2-4)
      - startup bench (row startup at every corner, 0/27/100 C); planted fault
        startup_gates_on_vdda (the start-up devices' gates on the wrong net), which the row must
        catch.
+
+Review of the first cut (R3-1 to R3-10)
+---------------------------------------
+
+The first cut was read as at a design review, with short runs on a copy at the three corners, at
+crossings, with other fixed seeds and with a 1 ms supply ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R3-1
+     - startup, loop and core loaded the core with a stand-in of 10 unit copies; the real
+       comparator hangs about 100 unit gates on vbp, and with it the start-up row gave 2.1-2.7% at
+       slow, 1.64% at typical 100 C and 1.12% at fast 100 C.
+     - serious
+     - vbp and vbpc drive only the core's own copies. The core sinks the comparator's bias
+       (cascoded nMOS copies of an N4/N4cas stack fed by one unit copy: 4 Iref on ibp, Iref on ibc)
+       from local diodes inside the comparator. Every bench loads the core with the real
+       comparator and the wire estimates.
+     - row startup (at most 0.02% at every corner, 0/27/100 C); own row comp_bias (the comparator's
+       bias within 1% before the logic's settling time ends); row stability with the real load.
+   * - R3-2
+     - No wire capacitance on any net between or across blocks.
+     - serious
+     - Wire estimates (route length times 0.1 fF/um of Metal2, from the kit's extraction data) on
+       every net between blocks in ``netlist/notch_wires.sp``, which notch_analog and the benches
+       that wire blocks themselves instantiate; the comparator's out1 inside its netlist. The core's
+       own nets take their capacitance from its extraction.
+     - every bench that includes notch_analog or notch_wires.
+   * - R3-3
+     - system.count_error compared the host count with the same pulse, so any width passed.
+     - serious
+     - PLACEHOLDER_R33
+     - PLACEHOLDER_R33C
+   * - R3-4
+     - Bias lost during a conversion cut the pulse with error unchanged; with conv held high error
+       was cleared one conversion later.
+     - serious
+     - PLACEHOLDER_R34
+     - PLACEHOLDER_R34C
+   * - R3-5
+     - The trim step was (I_cell/I_tail)·2nφt, proportional to absolute temperature, while the
+       offset it cancels is flat: a sample trimmed at 27 C read -1.10 mV at 100 C.
+     - serious
+     - PLACEHOLDER_R35
+     - PLACEHOLDER_R35C
+   * - R3-6
+     - convert at fs, 1.32 V, bcs passives, 0 C stopped with 'timestep too small' at node cal on the
+       trip edge.
+     - serious
+     - PLACEHOLDER_R36
+     - PLACEHOLDER_R36C
+   * - R3-7
+     - loop printed pm_deg = 180 for a dead generator or a probe on the wrong node.
+     - moderate
+     - The loop bench prints no pm_deg (so the stability row fails) when the probed Iref of the
+       opened copy or of the listed cell is below 10 nA, or when the two differ by more than 1%.
+     - row stability.
+   * - R3-8
+     - The comparator's decision time, delay and delay change had no row; ramp leakage 0.36% of
+       Iref at fast 100 C against 0.3%.
+     - moderate
+     - PLACEHOLDER_R38
+     - PLACEHOLDER_R38C
+   * - R3-9
+     - bgood followed Iref, which the generator reaches at vdda 0.15-0.6 V: with rst_n released
+       early the trim was decided at 0.55-0.67 V and kept (-6.8 mV at typical, -13.5 mV at fast).
+     - moderate
+     - bgood also requires the supply level: a replica of the comparator's input branch (a
+       cascoded unit copy into a dense pMOS with its gate on Vref) must carry 0.75 Iref to raise
+       bgood and falls below 0.6 Iref to drop it (25-41 mV of hysteresis). The port rule stays as a
+       second guard.
+     - own rows level_on, level_hysteresis and level_trim (the comparator's threshold at codes 0,
+       16 and 31 where bgood rises against 1.2 V); recorded 1 ms supply ramp with rst_n released
+       early (doc/crossings.md).
+   * - R3-10
+     - The supply row swept vdda only; a wrong note on bgood; long file headers and review tags in
+       code; an inherited timescale.
+     - minor
+     - PLACEHOLDER_R310
+     - PLACEHOLDER_R310C
+
+Review of the changed design (R4-1 to R4-5)
+-------------------------------------------
+
+The changes above (comparator bias, trim step, bias-good level, error flag) were written down in
+doc/design.md and given with the specification to a reviewer who had no part in them. The
+reviewer worked the cases by hand and with small op, dc and transient runs of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R4-1
+     - At slow, 0 C, 1.08 V with Vref at 474 mV the pair's VSG (0.519 V at 13.9 Iref) left 0.09 V
+       for a cascoded tail: tail 92.5% of nominal, and an I·R step that follows the supply
+       (0.60 mV at 1.08 V, 0.69 mV at 1.32 V).
+     - serious
+     - PLACEHOLDER_R41
+     - PLACEHOLDER_R41C
+   * - R4-2
+     - The first supply-level replica (0.75 Iref into a pMOS far below the pair's current density)
+       rose where the tail carried a quarter of its current (0.958 V at slow 0 C, 0.460 V at fast
+       100 C), and a dip to 0.5 V did not drop it at fast 100 C.
+     - serious
+     - The replica runs about twenty times denser than the pair, so it needs 80-120 mV more than the
+       pair: bgood rises at 0.53-0.99 V over the corners and 0-100 C (level bench), and the
+       comparator's threshold there is held to the one at 1.2 V at codes 0, 16 and 31. A replica at
+       the pair's own density was tried and rose where the threshold at codes 0 and 31 had moved
+       1.4-4.1 mV.
+     - own rows level_on, level_hysteresis, level_trim; recorded dip runs (doc/crossings.md).
+   * - R4-3
+     - With Iref's tilt the I·R step drifts 7-13% over 0-100 C: a part with a 6 mV offset trimmed
+       at 0 C reads 1.19 mV at 100 C.
+     - moderate
+     - PLACEHOLDER_R43
+     - PLACEHOLDER_R43C
+   * - R4-4
+     - The comparator's local bias is slew-limited: 4 Iref into about 8 pF, hand estimate 6 us to
+       1% against the logic's 5.12 us settling time.
+     - moderate
+     - Measured instead of estimated: the startup bench reads a unit copy on the comparator's
+       local bias and prints when it stays within 1% of its end value, 3.2-3.9 us after bgood
+       rises at the three corners (0, 27, 100 C); the first SAR decision comes 7.7 us after bgood.
+     - own row comp_bias (startup.comp_bias_us at most 5.12 us).
+   * - R4-5
+     - The error flag had no defined reset value: a conversion cut by rst_n could read as good.
+     - minor
+     - PLACEHOLDER_R45
+     - PLACEHOLDER_R45C
