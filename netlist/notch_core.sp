@@ -57,24 +57,34 @@ XPgc bgn  vbpc pgm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u 
 XPst vg4  bgn  vbp  vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ pulls vbp into vg4 while bgn is low; off at VSG = -0.4 V
 XPstc vg4 bgn  vbpc vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ the same for vbpc, so the cascodes open at once (alone, vbpc waited 3 us on Nb)
 
-* ---- supply level ----
-* A unit copy and its cascode into a pMOS about twenty times denser than the comparator's pair, gate
-* on vref: its current holds only while vdda clears vref + VSG + the copy's saturation, with 80-120 mV
-* to spare over the pair. A replica at the pair's own density rose where the trim step had moved.
+* ---- supply level: the comparator's input branch ----
+* A unit copy and its cascode into a pMOS about twenty-five times denser than the comparator's pair,
+* gate on vref: its current holds only while vdda clears vref + VSG + the copy's saturation, with
+* margin over the pair. A replica at the pair's own density rose where the trim step had moved.
 XPl  plm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPlc pls  vbpc plm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XPlr pld  vref pls  pls  sg13_lv_pmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XPlr pld  vref pls  pls  sg13_lv_pmos w=0.3u l=1.3u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XNl  pld  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNlm low  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* pull-up of low: 0.6 Iref, and 0.15 Iref more while bgood is low (rise at 0.75 Iref, fall at 0.6)
-XPh1 phm  vbp  vdda vdda sg13_lv_pmos w=1.2u l=4u ad=0.36p as=0.36p pd=2.8u ps=2.8u
-XPh1c low vbpc phm  vdda sg13_lv_pmos w=1.2u l=1u ad=0.36p as=0.36p pd=2.8u ps=2.8u
-XPh2 phm2 vbp  vdda vdda sg13_lv_pmos w=0.3u l=4u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* pull-up of low: 0.85 Iref, and 0.1 Iref more while bgood is low (rise at 0.95 Iref, fall at 0.85)
+XPh1 phm  vbp  vdda vdda sg13_lv_pmos w=1.7u l=4u ng=2 ad=0.32p as=0.58p pd=2.46u ps=4.76u
+XPh1c low vbpc phm  vdda sg13_lv_pmos w=1.7u l=1u ng=2 ad=0.32p as=0.58p pd=2.46u ps=4.76u
+XPh2 phm2 vbp  vdda vdda sg13_lv_pmos w=0.2u l=4u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XPh2s low bgood phm2 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 
-* ---- bias-good: Iref above the sink and the supply level met ----
+* ---- supply level against I0 ----
+* I0 comes from vdda through Pon, not from Iref, and grows steeply with vdda: half of it against
+* about 0.2 Iref puts the rise at 0.87-0.99 V over the corners and 0-100 C, where Iref is within 1%
+* (the replica above alone let bgood rise at 0.53 V at ff/100 C, where Iref was 5% low)
+XNq  lowq nd0  vss  vss  sg13_lv_nmos w=1u l=4u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XPq1 pq1m vbp  vdda vdda sg13_lv_pmos w=0.32u l=4u ad=0.1p as=0.1p pd=1.24u ps=1.24u
+XPq1c lowq vbpc pq1m vdda sg13_lv_pmos w=0.32u l=1u ad=0.1p as=0.1p pd=1.24u ps=1.24u
+XPq2 pq2m vbp  vdda vdda sg13_lv_pmos w=0.15u l=8u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+XPq2s lowq bgood pq2m vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+
+* ---- bias-good: Iref above the sink and both supply levels met ----
 Xib1 bgb  bgn  vdda vss sg13g2_inv_1
-Xib2 bgood bgb low vdda vss sg13g2_nor2_1
+Xib2 bgood bgb low lowq vdda vss sg13g2_nor3_1
 
 * ---- comparator bias ----
 * One unit into an N4/N4cas stack; its cascoded copies sink ibp (4 Iref) and ibc (Iref) from the
