@@ -216,12 +216,12 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
      - bgood followed Iref, which the generator reaches at vdda 0.15-0.6 V: with rst_n released
        early the trim was decided at 0.55-0.67 V and kept (-6.8 mV at typical, -13.5 mV at fast).
      - moderate
-     - bgood also requires the supply level: a replica of the comparator's input branch (a
-       cascoded unit copy into a dense pMOS with its gate on Vref) must carry 0.75 Iref to raise
-       bgood and falls below 0.6 Iref to drop it (25-41 mV of hysteresis). The port rule stays as a
-       second guard.
+     - bgood also requires the supply level, from two checks: a replica of the comparator's input
+       branch (a cascoded unit copy into a dense pMOS with its gate on Vref, rise at 0.95 Iref,
+       fall at 0.85 Iref) and half of the always-on current I0 against about 0.2 Iref. bgood rises
+       at 0.87-1.03 V with 18-80 mV of hysteresis. The port rule stays as a second guard.
      - own rows level_on, level_hysteresis and level_trim (the comparator's threshold at codes 0,
-       16 and 31 where bgood rises against 1.2 V); recorded 1 ms supply ramp with rst_n released
+       16 and 31 where bgood rises, against 1.2 V); recorded 1 ms supply ramp with rst_n released
        early (doc/crossings.md).
    * - R3-10
      - The supply row swept vdda only; a wrong note on bgood; long file headers and review tags in
@@ -258,12 +258,15 @@ reviewer worked the cases by hand and with small op, dc and transient runs of th
        rose where the tail carried a quarter of its current (0.958 V at slow 0 C, 0.460 V at fast
        100 C), and a dip to 0.5 V did not drop it at fast 100 C.
      - serious
-     - The replica runs about twenty times denser than the pair, so it needs 80-120 mV more than the
-       pair: bgood rises at 0.53-0.99 V over the corners and 0-100 C (level bench), and the
-       comparator's threshold there is held to the one at 1.2 V at codes 0, 16 and 31. A replica at
-       the pair's own density was tried and rose where the threshold at codes 0 and 31 had moved
-       1.4-4.1 mV.
-     - own rows level_on, level_hysteresis, level_trim; recorded dip runs (doc/crossings.md).
+     - The replica runs about 25 times denser than the pair and must carry 0.95 Iref; a second
+       check compares half of the always-on current I0 (from vdda, not from Iref) with about
+       0.2 Iref, because at ff/100 C the core's own Iref was 5% low where the replica alone rose
+       (0.53 V). bgood now rises at 0.87-1.03 V over the corners at 0 and 100 C, and the
+       comparator's threshold there is within 0.25 mV of its value at 1.2 V at codes 0, 16 and 31.
+       A replica at the pair's own density was tried and rose where the threshold at codes 0 and
+       31 had moved 1.4-4.1 mV.
+     - own rows level_on, level_hysteresis, level_trim; recorded 1 ms ramp and dip runs
+       (doc/crossings.md).
    * - R4-3
      - With Iref's tilt the I·R step drifts 7-13% over 0-100 C: a part with a 6 mV offset trimmed
        at 0 C reads 1.19 mV at 100 C.

@@ -50,20 +50,19 @@ it is settled well inside the logic's 5.12 µs settling time. The start-up row i
 
 **Bias-good with supply level (changed).** bgood rose with Iref when vdda was only 0.15-0.6 V, so
 a host that released rst_n early had the trim decided on a dead comparator (−6.8 mV kept at
-typical, −13.5 mV at fast). bgood is now the AND of two conditions, both on vdda:
+typical, −13.5 mV at fast). bgood is now the NOR of three flags, all on vdda:
 
-- Iref good: a unit copy of Iref against the quarter-I0 sink, as before;
-- supply level: a headroom replica of the comparator's input branch, one cascoded unit copy of
-  Iref through a pMOS of the pair's geometry with its gate at vref into an nMOS sink of
-  0.75·Iref. While vdda is too low for the unit copy to stay saturated above vref + VSG, its
-  current falls below the sink and the node drops. bgood feeds back to cut the sink to 0.6·Iref
-  while it is high, which gives the level a hysteresis of 30-60 mV.
+- Iref low: a unit copy of Iref against the quarter-I0 sink, as before;
+- comparator headroom: a cascoded unit copy into a pMOS about 25 times denser than the pair, gate on
+  vref, must carry 0.95 Iref to raise bgood and may fall to 0.85 Iref before it drops it;
+- supply against I0: half of the always-on current I0, which grows steeply with vdda and does not
+  come from Iref, against about 0.2 Iref. This one catches the generator's own headroom at hot and
+  fast corners, where the replica alone let bgood rise at 0.53 V with Iref 5% low.
 
-Targets: the level rises between the comparator's own least working supply plus 30 mV and 1.05 V
-at every corner and temperature, falls 30-60 mV lower, and draws ≤ 0.3 µA. The replica tracks
-Vref, VSG and the saturation voltages over process and temperature, so its margin to the
-comparator's need is the same at every corner. The port rule (rst_n low until vdda ≥ 1.08 V)
-stays as a second guard. Losing bgood clears ready, and the logic re-trims.
+The level bench (slow supply ramp up and down) gives a rise at 0.87-1.03 V and 18-80 mV of
+hysteresis over the three corners at 0 and 100 C, and the comparator's threshold at codes 0, 16 and
+31 where bgood rises is within 0.25 mV of its value at 1.2 V. The port rule (rst_n low until
+vdda ≥ 1.08 V) stays as a second guard. Losing bgood clears ready, and the logic re-trims.
 
 ## Comparator
 
