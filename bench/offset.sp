@@ -1,18 +1,10 @@
-Notch-Thermo offset: comparator input offset before and after the start-up trim, logic in d_cosim
-* notch_core (its Vref, vbp and vbpc) and notch_comp, with notch_ctrl in d_cosim acting on cal and
-* trim. The comparator's + input is Vref plus a slow triangle from the bench (through 10 kohm),
-* the - input is Vref itself, so the threshold reads directly as the triangle's level:
-*   0-6 us    vdda rises (1 us), the generator settles; rst_n low: trim at mid code 16, cal = 0
-*   6-26 us   triangle -15 -> +15 -> -15 mV (3 mV/us): before_mv, the threshold at code 16
-*   27 us     rst_n rises: bias-good wait, settling, five SAR bits with cal = 1, ready
-*   47-79 us  triangle -4 -> +4 -> -4 mV (0.5 mV/us): after_mv, the threshold at the trimmed code
-* Each threshold is the mean of the triangle's level where trip rises and where it falls, which
-* cancels the comparator's delay to first order. Also prints trim_code, ready_us, and step_mv
-* (the threshold change per code between code 16 and the trimmed code, where they differ).
+Notch-Thermo offset: comparator threshold before and after the start-up trim, logic in d_cosim
 .include $ROOT/bench/logic_fixture.sp
+.include $ROOT/netlist/notch_wires.sp
 
 vsa vdda 0 pwl(0 0 1u {vdd})
 vsd vddd 0 {vddd}
+* rst_n held low until 27 us: code 16, cal low
 vrst rstn_a 0 pwl(0 0 27u 0 27.001u 1)
 vconv conv_a 0 0
 * no conversion here: the flip-flop's pulse stays low, the ramp stays empty
@@ -21,8 +13,9 @@ vren ren 0 0
 
 xcore vdda 0 ren ramp vref ibp ibc bgood notch_core
 xcomp vdda 0 inp vref cal trim0 trim1 trim2 trim3 trim4 ibp ibc trip notch_comp
+xw 0 ramp vref ibp ibc ren trip bgood cal trim0 trim1 trim2 trim3 trim4 start run notch_wires
 
-* the bench's input: Vref plus the triangle, through a 10 kohm source impedance
+* inp = Vref + triangle through 10 kohm: 15 mV at 3 mV/us before the trim, 4 mV at 0.5 mV/us after
 vtri trin 0 pwl(0 -15m 6u -15m 16u 15m 26u -15m 47u -4m 63u 4m 79u -4m)
 einp inps trin vref 0 1
 rinp inps inp 10k
@@ -33,6 +26,7 @@ rinp inps inp 10k
 save v(vdda) v(trip) v(trin) v(ready) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
 tran 20n 80u 0 10n
 let n = length(time) - 1
+* each threshold is the mean of the levels at the rise and at the fall, which cancels the delay
 let vh = 0.5*v(vdda)[n]
 meas tran t_u1 when v(trip)=$&vh rise=1 td=6u
 meas tran t_d1 when v(trip)=$&vh fall=1 td=6u

@@ -1,96 +1,116 @@
 #!/usr/bin/env python3
-"""Types out the regular part of netlist/notch_comp.sp: the tail's unit copies, the pair, the load,
-the two replica-biased inverters and the four R-2R trim ladders, i.e. the lines from the
-'---- tail' comment up to the '---- steering' comment. The rest of the netlist is hand-written.
-    python3 netlist/notch_comp_regular.py          print the part
-    python3 netlist/notch_comp_regular.py --check  exit 1 if the netlist's part differs
-Run from the project's root. The sizes below are the design's; their reasons are in the comments
-that the script writes beside the devices.
+"""Types out the regular runs of notch_comp, from '---- local bias' up to '---- steering'.
+
+python3 netlist/notch_comp_regular.py prints them; --check compares them with the netlist.
 """
 import sys
 
 NETLIST = "netlist/notch_comp.sp"
-# NT tail copies, NL ladders, pair (pw, pl, png), load (lw, ll, lng), inverter 1 (NI1 copies over
-# a replica rw/rl/rng), inverter 2 (NI2 copies over i2w/i2l)
-P = dict(NT=20, NL=4, pw=30.0, pl=0.5, png=6, lw=6.0, ll=1.5, lng=6, NI1=2, rw=1.0, rl=1.5, rng=1,
-         NI2=4, i2w=0.3, i2l=0.5)
-def f(x): return ('%.4f' % x).rstrip('0').rstrip('.')
+
+# bias diodes; tail copies a side; Rs as rhigh and rppd lengths (w = 1 um); pair; load;
+# inverter 1 copies over its replica finger; inverter 2 copies over its pull-down;
+# trim cells of whole unit copies (l4, l3) and R-2R ladders (l2 down to lh)
+P = dict(NB=4, NT=8, rhl=10.0, rpl=17.8, pw=30.0, pl=0.5, png=6, lw=6.0, ll=1.5, lng=6,
+         NI1=2, rw=1.0, rl=1.5, NI2=4, i2w=0.3, i2l=0.5, N4=4, N3=2, NL=2)
+
+
+def f(x):
+    return ('%.4f' % x).rstrip('0').rstrip('.')
+
+
 def geom(w, ng):
     if ng == 1:
         return 'ad=%sp as=%sp pd=%su ps=%su' % (f(w*0.3), f(w*0.3), f(2*(w+0.3)), f(2*(w+0.3)))
-    wf = w/ng; nd = ng//2; ni = ng//2 - 1
+    wf = w/ng
+    nd = ng//2
+    ni = ng//2 - 1
     return 'ng=%d ad=%sp as=%sp pd=%su ps=%su' % (ng, f(nd*wf*0.38), f(ni*wf*0.38+2*wf*0.34),
-            f(nd*2*(wf+0.38)), f(ni*2*(wf+0.38)+2*2*(wf+0.34)))
+                                                  f(nd*2*(wf+0.38)), f(ni*2*(wf+0.38)+2*2*(wf+0.34)))
+
+
 U = 'w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u'
 C = 'w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u'
 out = []
 o = out.append
 
 
-def unit_copies(main, cas, mid, drain, n, label):
-    """n cascoded unit copies of Iref into drain: main devices mainK at vbp, cascodes casK at vbpc."""
-    for i in range(n):
-        o('%s%d %s%d vbp vdda vdda sg13_lv_pmos %s $ %s' % (main, i, mid, i, U, label % (i+1, n)))
-        o('%s%d %s vbpc %s%d vdda sg13_lv_pmos %s $ its cascode' % (cas, i, drain, mid, i, C))
+def unit_copies(main, cas, mid, drain, n, label, first=0):
+    for i in range(first, first + n):
+        o('%s%d %s%d vbp vdda vdda sg13_lv_pmos %s $ %s' % (main, i, mid, i, U, label % (i + 1)))
+        o('%s%d %s vbpc %s%d vdda sg13_lv_pmos %s' % (cas, i, drain, mid, i, C))
 
 
-o('*\n* ---- tail: 20 unit copies (w=2u l=4u at vbp + cascode w=2u l=1u at vbpc) = 20*Iref ----')
-o('* 20*Iref = 3 uA at 150 nA: 1.5 uA a side gives gm ~ 42 uS, twice the first cut, for the delay at 40 mV/us.')
-unit_copies('xtu', 'xtc', 'tx', 'ts', P['NT'], 'tail unit copy %d/%d')
-o('*\n* ---- pair: w=30u l=0.5u (6 fingers of 5u): 15 um^2 -> sigma(dVT) ~ 0.8 mV; half the first cut\'s width')
-o('* halves its drain capacitance on o1 (the delay); W/L = 60 keeps it near weak inversion at 1.5 uA;')
-o('* bulk to ts (no body effect, inputs from 50 mV to 0.4 V)')
-o('xm1 d1 gp ts ts sg13_lv_pmos w=%su l=%su %s $ + input (ramp)' % (f(P['pw']), f(P['pl']), geom(P['pw'], P['png'])))
-o('xm2 o1 inn ts ts sg13_lv_pmos w=%su l=%su %s $ - input (Vref)' % (f(P['pw']), f(P['pl']), geom(P['pw'], P['png'])))
-o('*\n* ---- nMOS mirror load: w=6u l=1.5u as 6 fingers of w=1u: each finger is the replica\'s geometry;')
-o('* W/L = 4 keeps the diode voltage low (~0.19 V at ff, 100 C) for the pair\'s drain-source room at low inputs')
-o('xml1 d1 d1 vss vss sg13_lv_nmos w=%su l=%su %s $ diode, inp side' % (f(P['lw']), f(P['ll']), geom(P['lw'], P['lng'])))
-o('xml2 o1 d1 vss vss sg13_lv_nmos w=%su l=%su %s $ output, inn side' % (f(P['lw']), f(P['ll']), geom(P['lw'], P['lng'])))
-o('*\n* ---- replica-biased inverter 1: two unit copies over one load finger (w=1u l=1.5u) ----')
-o('* the load carries ~12*Iref in 6 fingers (2*Iref a finger, 10 from the pair and ~2 from trim at mid')
-o('* code): the replica at 2*Iref has the same density and geometry, so it switches at the diode voltage')
-o('* d1 of the balanced pair over process and temperature (systematic offset ~0)')
-unit_copies('xi1u', 'xi1c', 'i1x', 'out1', P['NI1'], 'unit copy %d/%d: pull-up of out1')
-o('xi1n out1 o1 vss vss sg13_lv_nmos w=%su l=%su %s $ replica: one load finger, 1.5 um^2 on o1' % (f(P['rw']), f(P['rl']), geom(P['rw'], P['rng'])))
-o('*\n* ---- inverter 2: four unit copies (0.6 uA pull-up: trip rises ~10-20 ns into a cell input) over a')
-o('* small nMOS: out1 swings rail to rail, so its switching point need not track the load; a small gate')
-o('* keeps out1 fast')
-unit_copies('xi2u', 'xi2c', 'i2x', 'trip', P['NI2'], 'unit copy %d/%d: pull-up of trip')
-o('xi2n trip out1 vss vss sg13_lv_nmos w=%su l=%su %s $ pull-down of trip: small gate on out1, switches ~0.4 V' % (f(P['i2w']), f(P['i2l']), geom(P['i2w'], 1)))
-o('*\n* ---- trim: four R-2R ladders of unit devices (all gates vbp, bulk vdda), outputs of equal weight joined ----')
-o('* leg k = 2 units in series (2R), series element = 1 unit (R), end = 2 units: each ladder draws one Iref')
-o('* from vdda and its legs give Iref/2, /4, /8, /16, /32, /64 and /64 (end); four joined: l4 = 2*Iref,')
-o('* l3 = Iref, l2 = Iref/2, l1 = Iref/4, l0 = Iref/8 = I_lsb, lh = end = I_lsb/2. The legs\' drains sit')
-o('* near 0.3-0.5 V through the switches, deep in saturation, so the split holds.')
-legs = ['l4', 'l3', 'l2', 'l1', 'l0', 'lh']
+o('* ---- local bias: unit diodes on the ibp sink, vbp at their cascodes\' drains ----')
+unit_copies('xlb', 'xlc', 'lbx', 'vbp', P['NB'], 'diode %d')
+o('*')
+o('* ---- tail: two halves of %d unit copies ----' % P['NT'])
+unit_copies('xtu', 'xtc', 'tx', 'ts1', P['NT'], 'ts1 copy %d')
+unit_copies('xtu', 'xtc', 'tx', 'ts2', P['NT'], 'ts2 copy %d', first=P['NT'])
+rh = 1360 * P['rhl'] / 0.96 + 160
+rp = 260 * P['rpl'] / 1.006 + 70
+o('* Rs carries half the difference of the injected currents, so a cell moved from ts2 to ts1')
+o('* raises the threshold by I_cell*Rs. Rhigh (-2300 ppm/K) and rppd (+170 ppm/K) in series make')
+o('* I_lsb*Rs fall about 9 % over 0-100 C against Iref\'s rise, as the untrimmed offset does.')
+o('xrsh ts1 tsm vss rhigh w=1u l=%su $ %.1f kohm' % (f(P['rhl']), rh/1000))
+o('xrsp tsm ts2 vss rppd w=1u l=%su $ %.1f kohm' % (f(P['rpl']), rp/1000))
+o('*')
+o('* ---- pair: bulks to their own sources, 12 Iref a side at balance ----')
+o('xm1 d1 gp ts1 ts1 sg13_lv_pmos w=%su l=%su %s $ + input; W/L 60: VSG 0.39 V at ss, 0 C'
+  % (f(P['pw']), f(P['pl']), geom(P['pw'], P['png'])))
+o('xm2 o1 inn ts2 ts2 sg13_lv_pmos w=%su l=%su %s $ - input' % (f(P['pw']), f(P['pl']), geom(P['pw'], P['png'])))
+o('*')
+o('* ---- nMOS mirror load: fingers of the replica\'s geometry ----')
+o('xml1 d1 d1 vss vss sg13_lv_nmos w=%su l=%su %s $ diode; W/L 4 keeps the pair\'s VSD at ff, 100 C'
+  % (f(P['lw']), f(P['ll']), geom(P['lw'], P['lng'])))
+o('xml2 o1 d1 vss vss sg13_lv_nmos w=%su l=%su %s' % (f(P['lw']), f(P['ll']), geom(P['lw'], P['lng'])))
+o('*')
+o('* ---- inverter 1, replica-biased (Integrated CMOS temperature sensor, section 3.2.2) ----')
+o('* one load finger at the load\'s 2 Iref a finger')
+unit_copies('xi1u', 'xi1c', 'i1x', 'out1', P['NI1'], 'pull-up %d')
+o('xi1n out1 o1 vss vss sg13_lv_nmos w=%su l=%su %s $ replica: switches where o1 sits at balance'
+  % (f(P['rw']), f(P['rl']), geom(P['rw'], 1)))
+o('*')
+o('* ---- inverter 2 ----')
+unit_copies('xi2u', 'xi2c', 'i2x', 'trip', P['NI2'], 'pull-up %d')
+o('xi2n trip out1 vss vss sg13_lv_nmos w=%su l=%su %s $ small gate keeps out1 fast'
+  % (f(P['i2w']), f(P['i2l']), geom(P['i2w'], 1)))
+o('*')
+o('* ---- trim cells: l4 = 4 Iref, l3 = 2 Iref ----')
+unit_copies('xc4u', 'xc4c', 'c4x', 'l4', P['N4'], 'l4 copy %d')
+unit_copies('xc3u', 'xc3c', 'c3x', 'l3', P['N3'], 'l3 copy %d')
+o('* ---- trim cells: l2 = Iref, l1, l0 = I_lsb = Iref/4, lh and the end = Iref/8 ----')
+o('* %d R-2R ladders of unit devices (gates at vbp); each leg splits exactly while the legs end at' % P['NL'])
+o('* one potential, here ts1 or ts2 within the Rs drop')
+legs = ['l2', 'l1', 'l0', 'lh']
 for L in 'abcdefgh'[:P['NL']]:
     top = 'vdda'
     for k, leg in enumerate(legs):
-        o('xr%s%da r%sm%d vbp %s vdda sg13_lv_pmos %s $ ladder %s leg %d (2R), upper unit' % (L, k, L, k, top, U, L, k+1))
-        o('xr%s%db %s vbp r%sm%d vdda sg13_lv_pmos %s $ ladder %s leg %d (2R), lower unit' % (L, k, leg, L, k, U, L, k+1))
+        o('xr%s%da r%sm%d vbp %s vdda sg13_lv_pmos %s $ ladder %s leg %d' % (L, k, L, k, top, U, L, k + 1))
+        o('xr%s%db %s vbp r%sm%d vdda sg13_lv_pmos %s' % (L, k, leg, L, k, U))
         if k < len(legs) - 1:
-            nxt = 'r%s%d' % (L, k+2)
-            o('xr%ss%d %s vbp %s vdda sg13_lv_pmos %s $ ladder %s series R to node %d' % (L, k, nxt, top, U, L, k+2))
+            nxt = 'r%s%d' % (L, k + 2)
+            o('xr%ss%d %s vbp %s vdda sg13_lv_pmos %s $ ladder %s series' % (L, k, nxt, top, U, L))
             top = nxt
-    o('xr%sea r%sme vbp %s vdda sg13_lv_pmos %s $ ladder %s end (2R), upper unit' % (L, L, top, U, L))
-    o('xr%seb o1 vbp r%sme vdda sg13_lv_pmos %s $ ladder %s end (2R), lower unit: fixed to o1' % (L, L, U, L))
+    o('xr%sea r%sme vbp %s vdda sg13_lv_pmos %s $ ladder %s end' % (L, L, top, U, L))
+    o('xr%seb ts2 vbp r%sme vdda sg13_lv_pmos %s $ fixed to ts2' % (L, L, U))
 
 
 def netlist_part(text):
     lines = text.split("\n")
-    i1 = [i for i, l in enumerate(lines) if l.startswith("* ---- tail:")][0]
+    i1 = [i for i, l in enumerate(lines) if l.startswith("* ---- local bias")][0]
     i2 = [i for i, l in enumerate(lines) if l.startswith("* ---- steering")][0]
-    # the part starts at the comment line before '---- tail' (a lone '*')
-    return "\n".join(lines[i1 - 1:i2])
+    return "\n".join(lines[i1:i2])
 
 
 def main():
+    args = [a for a in sys.argv[1:] if not a.startswith('--')]
+    netlist = args[0] if args else NETLIST
     part = "\n".join(out)
     if "--check" in sys.argv[1:]:
-        if netlist_part(open(NETLIST).read()) != part:
-            print(f"notch_comp_regular: the regular part of {NETLIST} differs from this script's")
+        if netlist_part(open(netlist).read()) != part:
+            print(f"notch_comp_regular: the regular runs of {netlist} differ from this script's")
             return 1
-        print(f"notch_comp_regular: the regular part of {NETLIST} equals this script's")
+        print(f"notch_comp_regular: the regular runs of {netlist} equal this script's")
         return 0
     print(part)
     return 0

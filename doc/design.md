@@ -68,28 +68,29 @@ vdda ≥ 1.08 V) stays as a second guard. Losing bgood clears ready, and the log
 
 A pMOS-input pair with an nMOS mirror load, a single-ended output o1 and two replica-biased
 inverters (*Integrated CMOS temperature sensor*, section 3.2.2, Fig. 30) gives trip on vdda.
-The pair is w = 30 µm, l = 0.5 µm (σ(Vos) ≈ 2 mV seen over the first cut's samples), bulk to its
-own source.
+The pair is w = 30 µm, l = 0.5 µm, bulk to its own source.
 
-**Trim step flat in temperature (changed).** The first cut steered binary cells into the two load
-nodes, so the step was (I_cell/I_tail)·2nφt and followed absolute temperature: a part trimmed at
-27 C to code 12 read −0.26 mV there and −1.10 mV at 100 C. Now the tail is split into two equal
-halves (ten unit copies from vbp_l/vbpc_l each) on the sources ts1 and ts2, joined by a kit rppd
-resistor Rs, and each binary trim cell is steered into ts1 or ts2. At the trip point the two drain
-currents are equal, so Rs carries half the difference of the injected currents and the threshold
-moves by
+**Trim step (changed).** The first cut steered binary cells into the two load nodes, so the step
+was (I_cell/I_tail)·2nφt and followed absolute temperature: a part trimmed at 27 C to code 12 read
+−0.26 mV there and −1.10 mV at 100 C. Now the tail is split into two halves of eight cascoded unit
+copies on the sources ts1 and ts2, joined by a resistor Rs, and each binary cell is steered into
+ts1 or ts2. At the trip point the two drain currents are equal, so Rs carries half the difference
+of the injected currents, and the threshold moves by I_cell·Rs when one cell moves from ts2 to ts1.
+The cells are 4·Iref and 2·Iref (cascoded unit copies) and Iref down to Iref/8 (two MOS R-2R
+ladders), so I_lsb = Iref/4. Every cell ends on ts1 or ts2, so the pair carries 12·Iref a side at
+balance whatever the code, and the load keeps inverter 1's current density.
 
-    ΔVth = (ΣI_ts1 − ΣI_ts2)·Rs/2,   one LSB cell moved from ts2 to ts1: I_lsb·Rs
+Rs is a kit rhigh (14.3 kΩ) and an rppd (4.7 kΩ) in series. With rppd alone the step rose 12% over
+0-100 C (Iref +10%, rppd +2%), while the untrimmed offsets fall 5-10% in magnitude over the same
+range, so the two errors added. The series pair runs at about −1600 ppm/K, so the step falls about
+9% over 0-100 C and tracks the offset. Step at typical: 0.81, 0.79 and 0.74 mV at 0, 27 and 100 C;
+0.96 mV at slow (0 C) and 0.64 mV at fast (100 C), where rhigh's ±25% corner spread dominates.
+A half cell moves from ts1 to ts2 while cal is high, so the search runs half a step low and the
+residual in conversion is ±½ step.
 
-which is a product of a current and a resistance with no φt in it. Target step 0.7-0.9 mV with
-I_lsb = Iref/4 and Rs ≈ 20 kΩ (gm·Rs/2 ≈ 0.4, so the pair's transconductance falls to about 0.7 of
-the undegenerated one). What still moves with temperature: Iref's own tilt (+4-10% over 0-100 C),
-the resistor's TC (rppd about +0.02%/K) and the part of the offset that comes from the load's
-mismatch referred through 1/gm. Budget over 0-100 C for any power-up temperature: residual ±½
-step plus drift ≤ 0.7 mV. Cells are still binary fractions of unit copies (MOS R-2R ladders at
-vbp_l), so the step does not follow the supply. A half cell moves from ts1 to ts2 while cal is
-high, lowering the threshold by half a step during the search only (residual ±½ step in
-conversion).
+At ss, 0 C, 1.08 V with inn = 474 mV the pair's VSG is 0.39 V, which leaves 0.22 V for the tail:
+the cascode is nearly in triode, but the main device keeps the local diode's VSD, so the tail copy
+and the step stay within 0.6% and 0.8% of their 1.32 V values.
 
 **Timing.** T_BIT = 256 clocks rests on the decision time at 0.2 mV overdrive from saturation at
 the slow corner; the delay at the ramp's slope is ≤ 200 ns (target 100 ns) and changes ≤ 10 ns
