@@ -192,8 +192,8 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
      - The trim step was (I_cell/I_tail)·2nφt, proportional to absolute temperature, while the
        offset it cancels is flat: a sample trimmed at 27 C read -1.10 mV at 100 C.
      - serious
-     - PLACEHOLDER_R35
-     - PLACEHOLDER_R35C
+     - The tail is split into two halves on sources joined by Rs, and the binary cells are steered into the sources, so a cell moves the threshold by I_cell·Rs with no φt in it. Rs is rhigh and rppd in series, so the step falls about 9% over 0-100 C and follows the untrimmed offsets, which shrink 5-10% over the range (with rppd alone a 3 mV part trimmed cold read -0.98 mV hot).
+     - own rows offset_cross_hot and offset_cross_cold (30 samples at typical: trimmed by the logic at 0 C and read at 100 C with that code, and the reverse; -0.48 to +0.41 mV and -0.60 to +0.60 mV on the schematic); rows offset and offset_corners.
    * - R3-6
      - convert at fs, 1.32 V, bcs passives, 0 C stopped with 'timestep too small' at node cal on the
        trip edge.
@@ -210,8 +210,8 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
      - The comparator's decision time, delay and delay change had no row; ramp leakage 0.36% of
        Iref at fast 100 C against 0.3%.
      - moderate
-     - PLACEHOLDER_R38
-     - PLACEHOLDER_R38C
+     - Project rows on the comparator bench: decision time at 0.2 mV from saturation at most 2.0 us against the 2.56 us bit, delay at most 200 ns, its change over 1.08-1.32 V at most 10 ns. The reset switch and the dump-side steering device are each two minimum-L devices in series: 0.22% of Iref at fast, 100 C.
+     - own rows comp_decide, comp_delay and comp_ddelay at every corner (0.22-0.24 us, 85-87 ns, 1.6-5.8 ns on the schematic); core bench (nsw_off_na).
    * - R3-9
      - bgood followed Iref, which the generator reaches at vdda 0.15-0.6 V: with rst_n released
        early the trim was decided at 0.55-0.67 V and kept (-6.8 mV at typical, -13.5 mV at fast).
@@ -251,8 +251,8 @@ reviewer worked the cases by hand and with small op, dc and transient runs of th
        for a cascoded tail: tail 92.5% of nominal, and an I·R step that follows the supply
        (0.60 mV at 1.08 V, 0.69 mV at 1.32 V).
      - serious
-     - PLACEHOLDER_R41
-     - PLACEHOLDER_R41C
+     - With the kit's devices the pair's VSG at slow, 0 C is 0.39 V (the review's hand figure was 0.52 V), which leaves 0.22 V for the cascoded tail; the core's bias sinks were cascoded (uncascoded they moved 10% over the supply). Step and tail at 1.08 V are within 0.8% of their 1.32 V values, so the cascodes stay.
+     - own rows comp_step_supply and comp_tail_supply (step and tail current at 1.08 V within 1% of their 1.32 V values, 99.3-99.6% at the three corners).
    * - R4-2
      - The first supply-level replica (0.75 Iref into a pMOS far below the pair's current density)
        rose where the tail carried a quarter of its current (0.958 V at slow 0 C, 0.460 V at fast
@@ -271,8 +271,8 @@ reviewer worked the cases by hand and with small op, dc and transient runs of th
      - With Iref's tilt the I·R step drifts 7-13% over 0-100 C: a part with a 6 mV offset trimmed
        at 0 C reads 1.19 mV at 100 C.
      - moderate
-     - PLACEHOLDER_R43
-     - PLACEHOLDER_R43C
+     - Rs is rhigh (14.3 kΩ) and rppd (4.7 kΩ) in series, about -1600 ppm/K: the step falls about 9% over 0-100 C. A flat step was not chosen, because the untrimmed offsets themselves shrink 5-10% over the range; the falling step follows them.
+     - own rows offset_cross_hot and offset_cross_cold.
    * - R4-4
      - The comparator's local bias is slew-limited: 4 Iref into about 8 pF, hand estimate 6 us to
        1% against the logic's 5.12 us settling time.

@@ -18,7 +18,8 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - **bgood high with Iref zero during the supply ramp.** Cause: the always-on long pMOS's channel
   charge held the sink's gate below 0 V until vdda reached about 0.8 V, while a unit copy leaked into
   the bias-good node. Fix: a 96 fF cmim from vdda to the sink's gate lifts it with the ramp; bgood now
-  rises once, with Iref at 35-55% of its final value (1 us ramps at the three corners).
+  rises once (1 us ramps at the three corners). The sink is 16% (slow, 0 C) to 42% (fast, 100 C)
+  of the final Iref in DC runs, not the 35-55% this note first gave.
 - **Sensitivity 24 ns/C at fast, 100 C.** Cause: the Vref diodes (w=10u l=2u) fell to 35 mV each
   and left saturation, so dVref/dT sagged. Fix: l=4u diodes and Cref 4.4 pF. Cost: Vref up to
   474 mV and a longer pulse at slow, 0 C.
@@ -32,6 +33,25 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   flat Iref is the wrong target for Cref·Vref/Iref. Fix: a larger PTAT share (Rx 700 um, about 55%
   of the current at Vx) so that Iref rises 4-10% over 0-100 C and cancels Vref's bow. Tried and
   dropped: wider Vref diodes (they leave saturation at fast, 100 C) and a weaker N4.
+
+- **Start-up 2.1-2.7% off at slow with the real comparator as the load.** The first cut's benches
+  loaded the core with a stand-in of ten unit copies; the comparator hangs about a hundred unit gates
+  on vbp, which moved the loop's dominant pole down. Fix: the comparator biases itself from local
+  diodes that the core's nMOS sinks feed; the start-up row reads at most 0.03%.
+- **The comparator's bias sinks followed the supply by 10%.** Uncascoded l=6u nMOS sinks in weak
+  inversion with their drains at vdda - VSG. Fix: cascoded sinks from an N4/N4cas-like stack (0.4-0.8%
+  over 1.08-1.32 V).
+- **A bench probe on xcomp.vbp read nothing.** A subcircuit port has no inner node of its own name
+  after flattening, so the probe's gate sat on a new floating node. Fix: probes use the outer net
+  (ibp).
+- **Bias-good's first supply check rose at 0.53 V (fast, 100 C).** A replica of the comparator's
+  input branch at 0.75 Iref, and then one at the pair's own density, rose where the comparator's
+  threshold at codes 0 and 31 had moved 0.6-4 mV from its value at 1.2 V: at ff/100 C the core's
+  own Iref was 5% low there, which no ratio of Iref copies can see. Fix: a denser replica at
+  0.95 Iref and a second check of the always-on current I0 (from vdda, not from Iref) against about
+  0.2 Iref; bgood rises at 0.87-1.03 V and the threshold there is within 0.25 mV of the one at 1.2 V.
+- **Ramp leakage 0.36% of Iref at fast, 100 C.** Fix: the reset switch and the off steering device
+  are two minimum-L devices in series each (0.22%).
 
 ## notch_comp
 
@@ -47,6 +67,27 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - **Offset spread doubled (sigma 2.0 mV over 10 samples at typical) with the smaller load.** A
   trade-off left open: the trim range still covers every sample seen, with less margin at slow
   (+12.5 mV).
+
+- **Step 10 % over the supply with the core's bias sinks as first wired.** At ss, 0 C the comparator's
+  local Iref copies carried 188 nA at 1.08 V and 207 nA at 1.32 V against Iref = 154 nA. Cause: the
+  core's l = 6 um nMOS sinks in weak inversion gain about 10 % per 0.1 V of drain voltage, and their
+  drains sit at vbp = vdda - VSG. Fix (core): cascoded sinks; step and tail copy at 1.08 V are now 99.3-99.6 %
+  of their 1.32 V values at the three corners.
+- **A second analysis in one deck loses the logic.** A deck that trims in a first transient and reads
+  in a second one got "mismatched XSPICE/co-simulator input counts: 6/0" at the second: ngspice's
+  Icarus bridge cannot start the simulation twice in one process, and the run was voided. Fix: the
+  cross-condition bench loads a Verilator build of the same shim (ngspice vlnggen), which starts again.
+- **Trim step following Iref's tilt.** With Rs of rppd alone the I*R step rose 12 % over 0-100 C
+  (Iref +10 %, rppd +1.7 %) while the untrimmed offsets fall in magnitude by 5-10 % over the same
+  range; a part with a 3 mV offset trimmed cold read -0.98 mV hot (static sweep, 27 seeds). Fix:
+  Rs = rhigh 14.3 kohm + rppd 4.7 kohm in series, so the step falls about 9 % over 0-100 C (0.81,
+  0.79, 0.74 mV at 0, 27, 100 C, typical); trimmed at 0 C and read at 100 C, and the reverse, the
+  30 seeds stay within -0.60 to +0.60 mV.
+- **Comparator bench's operating point lost at slow, 0 C.** With the core biasing the comparator, an
+  op or dc analysis started from scratch failed gmin and source stepping and then the transient op
+  ("timestep too small" at xcore.p3m); one dc sweep was aborted and its measure read 0 silently.
+  Fix: rshunt = 1e12 in the comparator bench (1 pA a volt against 150 nA branches); all ops converge at
+  the three corners and the figures move by less than 0.01 %.
 
 ## notch_ctrl, notch_pulse and the co-simulation
 
@@ -74,3 +115,25 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - **The system bench's first read-out compared the last latched count with the second pulse.** With
   conv held high the IP converted four times in the run. Fix: each count is read 200 ns after its
   own pulse's fall.
+
+## Layout of notch_core
+
+- cap_cmim top plate open in LVS. Symptom: "port ramp lacks 1 cap_cmim top plate", each MIM's top
+  plate a net of its own. Cause: Magic joins a TopMetal1 wire to the plate only where the wire
+  reaches over the plate's Vmim array; a tab that only touches the PCell's TopMetal1 rim (which
+  overhangs the MIM by 0.04 um) stays apart for every size but 10 um. Fix: the TopMetal1 tab runs
+  2 um into the plate.
+- rppd 2.2% long in LVS. Symptom: XRx L=715.34 in the layout, 700 in the schematic. Cause: Magic
+  counts each bend of the PCell's meander as 1.18 um (w=0.5u, ps=0.18u) on top of the stripes.
+  Fix: 14 stripes of 48.9 um (b=13), so stripes plus 13 bends extract as 699.9 um.
+- LU.a in signoff's deck (the kit's maximal one). Symptom: P+ of the mirror halves and the middle
+  of XPon (l=40u) more than 20 um from an ntap. Fix: a well tap after every third copy of the
+  mirror array (symmetric), and an ntap over the middle of XPon.
+- Minimum area of Metal2/3/4 (0.144 um^2) and the 5 nm grid. Symptom: M2.d at stacked pin vias,
+  M3.d on a one-track spine, M4.d in 1x1 via_stack PCells, offgrid vias on kit-cell pins.
+  Fix: 0.3 x 0.5 um pads where a pad stands alone, spines at least 1 um long, 2x2 via_stacks to
+  the MIM plates, every coordinate snapped to 5 nm.
+- **N3 drawn as six N4 fingers halved Iref on the extracted core.** The kit model gives a 4u nMOS
+  finger about 41 mV more VGS than a 24u one at the same density, and the schematic's Vx of 94 mV
+  counts on that. Fix: N3, N3c and the Vref diodes are drawn as single fingers, as in the schematic,
+  beside N4 with dummies.
