@@ -10,6 +10,10 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "notch_core.gds")
 PORTS = "vdda vss ramp_en ramp vref ibp ibc bgood".split()
+# logic levels go last in each channel and among the spines, behind a supply where there is one
+# (bgood beside vbpc kicked vbpc by 90 mV as it rose)
+SUPPLIES = ["vdda", "vss"]
+LOGIC = "bgb bgood en enb ramp_en".split()
 
 # DEVICE TABLES
 
@@ -24,12 +28,16 @@ UNITS = [
     ("XPg", "XPgc", "bgn", 2),
     ("XPl", "XPlc", "pls", 2),
     ("XPn", "XPnc", "vnbc", 2),
-    ("XPh1", "XPh1c", "low", 1.2),
+    ("XPh1", "XPh1c", "low", 1.7),
     ("XP1b", "XP1bc", "vg2", 2),
 ]
 # whole, at the centre
-CENTRE = [("m", "XPh2", 0.3, 4, "vdda", "vbp", "phm2"),
-          ("m", "XPh2s", 0.3, 0.13, "phm2", "bgood", "low")]
+CENTRE = [("m", "XPh2", 0.2, 4, "vdda", "vbp", "phm2"),
+          ("m", "XPh2s", 0.3, 0.13, "phm2", "bgood", "low"),
+          ("m", "XPq1", 0.32, 4, "vdda", "vbp", "pq1m"),
+          ("m", "XPq1c", 0.32, 1, "pq1m", "vbpc", "lowq"),
+          ("m", "XPq2", 0.15, 8, "vdda", "vbp", "pq2m"),
+          ("m", "XPq2s", 0.3, 0.13, "pq2m", "bgood", "lowq")]
 
 # rows: ("m", name, w, l, source, gate, drain), ("tap",), ("tapover",) above the device before
 # it, ("well", net) to start an NWell of its own
@@ -85,6 +93,7 @@ CASC = [
     ("m", "XNbc", 1, 10, "nbm", "vcn", "vbpc"),
     ("m", "XNd0", 2, 4, "vss", "nd0", "nd0"),
     ("m", "XNk1", 0.5, 4, "vss", "nd0", "bgn"),
+    ("m", "XNq", 1, 4, "vss", "nd0", "lowq"),
     ("tap",),
     ("m", "XNdp", 1, 1, "vss", "dump", "dump"),
     ("m", "XNs1", 0.3, 0.13, "ramp", "en", "chg"),
@@ -104,7 +113,7 @@ PMISC = [
     ("tap",),
     # bulk on its own source
     ("well", "pls"), ("tap",),
-    ("m", "XPlr", 0.3, 1, "pls", "vref", "pld"),
+    ("m", "XPlr", 0.3, 1.3, "pls", "vref", "pld"),
 ]
 
 # kit cells on vdda, abutted: (cell, {pin: net})
@@ -112,11 +121,13 @@ CELLS = [
     ("sg13g2_inv_1", dict(A="ramp_en", Y="enb")),
     ("sg13g2_inv_1", dict(A="enb", Y="en")),
     ("sg13g2_inv_1", dict(A="bgn", Y="bgb")),
-    ("sg13g2_nor2_1", dict(A="bgb", B="low", Y="bgood")),
+    ("sg13g2_nor3_1", dict(A="bgb", B="low", C="lowq", Y="bgood")),
 ]
-# via points on the pins; a third value is the x where the pin leaves on Metal2 (last cell only)
+# via points on the pins; a third value is the Metal2 path by which the pin leaves the cell, to
+# where it rises (last cell only: B and C sit too close for two Metal3 risers)
 PINS = {"sg13g2_inv_1": (1.44, dict(A=(0.47, 1.685), Y=(0.97, 2.6))),
-        "sg13g2_nor2_1": (1.92, dict(A=(0.515, 1.685), B=(1.41, 1.685, 2.5), Y=(1.41, 2.7)))}
+        "sg13g2_nor3_1": (2.4, dict(A=(0.48, 1.685), B=(1.44, 1.685, [(1.44, 0.6), (3.5, 0.6)]),
+                                    C=(1.92, 1.685, [(2.9, 1.685)]), Y=(1.5, 2.52)))}
 
 # Rx (ends, w, stripe length, bends): 14 stripes of 49.1 um; LVS counts a bend as 1.18 um
 # (702.7 um in all), the kit's model as 0.72 um (696.8 um), against 700 um drawn straight
@@ -204,10 +215,16 @@ def tap(kind, x, y):
     return dict(T=(x + 0.5, y + 0.8), right=x + 1.0, top=y + 1.0)
 
 
+def shielded(nets):
+    """Bias and analog nets first, then the supplies, then the logic levels."""
+    rank = {n: (n in SUPPLIES) + 2 * (n in LOGIC) for n in nets}
+    return sorted(nets, key=lambda n: rank[n])
+
+
 def channel(terms, base, name, up=True):
     """One Metal2 track a net, from base up (or down); terms (net, x, y, riser):
     riser "m1" a Metal1 riser, "m3" a Metal3 riser, "pin" Via1 and Via2 then Metal3."""
-    nets = list(dict.fromkeys(t[0] for t in terms))
+    nets = shielded(dict.fromkeys(t[0] for t in terms))
     sign = 1 if up else -1
     track_y = {n: base + sign * i * PITCH for i, n in enumerate(nets)}
     for net, x, y, riser in terms:
@@ -295,10 +312,21 @@ def cell_row(x0, bottom, name):
         for pin, net in pins.items():
             p = points[pin]
             if len(p) == 3:
-                via(1, x + p[0], y0 + p[1])
-                box("M2", x + p[0] - 0.145, y0 + p[1] - 0.145, x + p[2] + 0.145, y0 + p[1] + 0.145)
-                via(2, x + p[2], y0 + p[1])
-                terms.append((net, x + p[2], y0 + p[1], "m3"))
+                # the cut alone on the pin's Metal1, a 0.2 um Metal2 path that overhangs it 0.05
+                # along its first leg
+                px, py = x + p[0], y0 + p[1]
+                box("V1", px - 0.095, py - 0.095, px + 0.095, py + 0.095)
+                path = [(px, py)] + [(x + a, y0 + b) for a, b in p[2]]
+                for i, ((ax, ay), (bx, by)) in enumerate(zip(path, path[1:])):
+                    lead = 0.15 if i == 0 else 0.1
+                    if ax == bx:
+                        sy = 1 if by > ay else -1
+                        box("M2", ax - 0.1, ay - sy * lead, bx + 0.1, by + sy * 0.1)
+                    else:
+                        sx = 1 if bx > ax else -1
+                        box("M2", ax - sx * lead, ay - 0.1, bx + sx * 0.1, by + 0.1)
+                via(2, *path[-1])
+                terms.append((net,) + path[-1] + ("m3",))
             else:
                 terms.append((net, x + p[0], y0 + p[1], "pin"))
         x += width
@@ -340,7 +368,7 @@ def spines():
     channels = {}
     for net, *_, ch in tracks:
         channels.setdefault(net, set()).add(ch)
-    nets = sorted(n for n in channels if len(channels[n]) > 1 or n in PORTS)
+    nets = shielded(sorted(n for n in channels if len(channels[n]) > 1 or n in PORTS))
     spine_x = {n: -1.0 - i * PITCH for i, n in enumerate(nets)}
     for net, y, a, b, _ in tracks:
         if net in spine_x:
