@@ -137,3 +137,13 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   finger about 41 mV more VGS than a 24u one at the same density, and the schematic's Vx of 94 mV
   counts on that. Fix: N3, N3c and the Vref diodes are drawn as single fingers, as in the schematic,
   beside N4 with dummies.
+- Startup row void at typical 0 C on the extracted core. Symptom: "Timestep too small ... trouble
+  with node xc.bgb" at 1.11 us, just as bgood rose (the other eight runs met the row). Cause:
+  bgood's Metal2 track in the mirror's gate channel ran about 115 um beside vbpc's (18.6 fF; 15.7 fF
+  in the first drawing already), so bgood's rise kicked the cascode bias vbpc by 90 mV and fed
+  back through the mirror into bgn/bgb while the NOR switched. Fix: the channels and spines put
+  logic nets (bgood, bgb, en, enb, ramp_en) last, behind the supply track; bgood now couples only
+  to vdda/vss/en, vbpc stays within 0.3 mV during the rise, and all nine runs meet the row.
+- Kit nor3_1 pins B and C are 0.48 um apart: two stacked Via1/Via2 pads with Metal3 risers break
+  M2/M3 spacing (0.19 < 0.21). Fix: the cut alone on the pin's Metal1 and 0.2 um Metal2 paths
+  leaving the cell (C to the right, B down and right) to risers beyond the cell.
