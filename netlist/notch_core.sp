@@ -110,11 +110,13 @@ XPch pchm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u 
 XPchc chg vbpc pchm vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 Xie1 enb  ramp_en vdda vss sg13g2_inv_1  $ ramp_en enters on vdda
 Xie2 en   enb  vdda vss sg13g2_inv_1
-* steering pair: the nMOS passes 0-0.5 V with its gate at vdda; minimum L, the least off current
+* steering pair: the nMOS passes 0-0.5 V with its gate at vdda; minimum L, the least off current.
+* The idle current goes straight to vss, so chg rests at 0 V like the empty ramp: a dump diode at
+* mid-ramp left chg's charge to Cref at the switch-over, a 0.5-1.7 mV step that cut the pulse by
+* 15-45 ns.
 XNs1 chg  en   ramp vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XNs2 chg  enb  ns2m vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u  $ stacked: off during the ramp, its leakage comes out of the charging current
-XNs2b ns2m enb dump vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XNdp dump dump vss  vss  sg13_lv_nmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u  $ dump diode near mid-ramp, so chg moves little at the switch-over
+XNs2b ns2m enb vss  vss  sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * Nsw: two minimum-L devices in series, the least off current in this kit (a single w=0.3u Nsw and
 * Ns2 leaked 0.36% of Iref at ff/100 C, the stacks 0.22%); w=0.6u keeps the reset at 60-150 ns
 XNsw ramp enb  nswm vss  sg13_lv_nmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
