@@ -1,25 +1,44 @@
-# Notch-Thermo: build and test.
-#   make demo   the whole circuit at the typical corner: power-up, trim, two conversions
-#   make test   everything CI checks: the logic built and linted, then `signoff run` on each
-#               configuration in signoff/, then the pending list
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
 
-# the shim first: its timescale then covers notch_ctrl too
+# the logic and its d_cosim shim
 RTL      := rtl/notch_shim.sv rtl/notch_ctrl.sv
 VVP      := build/rtl/notch_shim.vvp
+VLSO     := build/rtl/notch_shim_vl.so
+GDS      := build/gds/notch_core.gds
+PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint generated demo test signoff pending clean
+.PHONY: all rtl lint generated demo test signoff pending clean crossings records layout plot rules offset-supply \
+        record-ramp record-ramp-early record-late record-dip record-dip-conv
 
 all: rtl
 
 # The logic as ngspice's d_cosim loads it (Icarus); benches name it as $ROOT/build/rtl/notch_shim.vvp.
-rtl: $(VVP)
+rtl: $(VVP) $(VLSO)
 $(VVP): $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $(abspath $@) $(RTL)
+
+# The same logic built by Verilator (ngspice vlnggen) for the bench that trims and reads in two
+# analyses of one run: Icarus's bridge does not start twice in one process. vlnggen names its
+# library after a .v file only, so the .so is renamed.
+$(VLSO): $(RTL)
+	rm -rf build/rtl/vl && mkdir -p build/rtl/vl
+	cd build/rtl/vl && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log
+	mv build/rtl/vl/.so $@
+
+# The drawn timing core, its plot, and the project's own measure of LU.b and the wide-metal rules
+# (with its cases) on it.
+layout: $(GDS)
+$(GDS): layout/notch_core.py netlist/notch_core.sp
+	$(PYTHON_EXE) layout/notch_core.py
+plot: $(GDS)
+	$(PYTHON_EXE) layout/plot_core.py
+rules: $(GDS)
+	$(PYTHON_EXE) tests/rules_test.py
+	$(PYTHON_EXE) layout/rules.py $(GDS)
 
 # Verilator and Yosys (read_slang) must read the logic without complaint.
 lint: $(RTL)
@@ -38,18 +57,79 @@ demo: rtl
 	signoff sim signoff/notch.toml system --corner typical > build/demo.txt
 	echo "Whole IP at the typical corner (tt, 1.2 V, 27 C): vdda ramps in 1 us, rst_n rises at 2 us,"
 	echo "conv is held high: the logic trims the comparator, raises ready and converts back to back."
-	grep -E '^(ready_us|trim_code|nconv|error_seen|pulse1_us|count1|pulse_us|count|count_error) =' \
+	grep -E '^(ready_us|trim_code|nconv|error_seen|pulse_us_1|count_1|pulse_us_2|count_2|count_error|pulse_error_ns|repeat_ns) =' \
 	  build/signoff/notch.sim.system/spec/system/typical/run.log
 	tail -n 3 build/demo.txt
 
-signoff: rtl
+signoff: rtl layout
 	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
 	echo "== signoff/pending: what is not met or not built yet"
 	cat signoff/pending
 
-test: rtl lint generated signoff pending
+test: rtl lint generated rules signoff pending
+
+# Crossings of the specification's ranges (tests/cases/crossings.toml), each block's shortest bench
+# once a corner at the corner's own temperature (offset: two fixed-seed samples). Recorded in doc/crossings.md.
+CROSS        := build/crossings
+CROSS_BENCH  := convert startup loop comp system
+CROSS_CORNER := $(shell sed -n 's/^name = "\(.*\)"/\1/p' tests/cases/crossings.toml)
+
+crossings: rtl
+	mkdir -p $(CROSS)
+	{ echo 'include = "signoff/notch.toml"'; echo 'name = "notch-crossings"'; cat tests/cases/crossings.toml; } > $(CROSS)/notch.toml
+	for c in $(CROSS_CORNER); do
+	  t=$$(python3 -c 'import sys, tomllib; print([k["temp"] for k in tomllib.load(open(sys.argv[1], "rb"))["corner"] if k["name"] == sys.argv[2]][0])' tests/cases/crossings.toml $$c)
+	  echo "== $$c ($$t C)"
+	  signoff sim $(CROSS)/notch.toml $(CROSS_BENCH) --corner $$c --at temp=$$t --samples 0 -j 3 --out $(CROSS)/$$c > $(CROSS)/$$c.txt 2>&1 || echo "$$c: a row missed or a run failed, see $(CROSS)/$$c.txt"
+	  signoff sim $(CROSS)/notch.toml offset --corner $$c --at temp=$$t --samples 2 -j 2 --out $(CROSS)/$$c.offset > $(CROSS)/$$c.offset.txt 2>&1 || echo "$$c: a row missed or a run failed, see $(CROSS)/$$c.offset.txt"
+	  cat $(CROSS)/$$c/spec/table.md $(CROSS)/$$c.offset/spec/table.md 2>/dev/null | grep -v 'not measured' || true
+	done
+
+# Recorded whole-IP runs at the three corners (tests/cases/records.toml), each prints failures = 0
+# when it passes. Recorded in doc/crossings.md.
+REC          := build/records
+REC_CORNERS  := typical,slow,fast
+REC_FIGURES  := failures|trim_code|bgood_us|ready_us|ready_again_us|bgood_fell|error_after_dip|error_after_next|before_vdda_failures|pulse_us|pulse_error_ns|delay_ns|count_error
+
+records: record-ramp record-ramp-early record-late record-dip record-dip-conv
+
+$(REC)/notch.toml: tests/cases/records.toml signoff/notch.toml
+	mkdir -p $(REC)
+	{ echo 'include = "signoff/notch.toml"'; echo 'name = "notch-records"'; cat tests/cases/records.toml; } > $@
+
+define record
+	signoff sim $(REC)/notch.toml $(1) --corner $(REC_CORNERS) $(2) -j 3 --out $(REC)/$@ > $(REC)/$@.txt 2>&1 || true
+	grep -H -E '^($(REC_FIGURES)) = ' $(REC)/$@/spec/$(1)/*/run.log | sed 's|$(REC)/$@/spec/||; s|/run.log:| |' || echo "$@: no figures, see $(REC)/$@.txt"
+endef
+
+# vdda rises over 1 ms; rst_n at 1.08 V, or at 2 us (bgood's supply level must hold the trim)
+record-ramp: rtl $(REC)/notch.toml
+	$(call record,rec_ramp,)
+record-ramp-early: rtl $(REC)/notch.toml
+	$(call record,rec_ramp,--at rst_early=1)
+
+# vdda 100 us after vddd, rst_n at 2 us
+record-late: rtl $(REC)/notch.toml
+	$(call record,rec_late,)
+
+# a 10 us dip of vdda to 0.5 V after ready, and one during a conversion (error set for it)
+record-dip: rtl $(REC)/notch.toml
+	$(call record,rec_dip,)
+record-dip-conv: rtl $(REC)/notch.toml
+	$(call record,rec_dip,--at dip_in_conv=1)
 
 clean:
 	rm -rf build
+
+# The 30 seeds trimmed at one supply end and read at the other (typical process, 27 C), recorded in
+# doc/crossings.md.
+offset-supply: rtl
+	for d in "1.08 1.32" "1.32 1.08"; do
+	  set -- $$d
+	  signoff sim signoff/notch.toml offset_cross --corner typical --samples 30 -j 3 \
+	    --at ttrim=27 --at tread=27 --at vtrim=$$1 --at vread=$$2 --out build/offset_supply_$$1_$$2 \
+	    > build/offset_supply_$$1_$$2.txt 2>&1 || echo "signoff sim stopped: see build/offset_supply_$$1_$$2.txt"
+	  echo "trimmed at $$1 V, read at $$2 V: $$(grep -o 'after_mv=[^)]*)' build/offset_supply_$$1_$$2.txt)"
+	done

@@ -1,14 +1,8 @@
 Notch-Thermo convert: one conversion of the whole analog IP, start and trim code from the bench
-* Prints window_us (start to the end of the pulse, plus the reset of Cref before the next start:
-* the logic's 320 ns guard, or the measured discharge if longer), idda_ua (vdda current, mean over
-* the conversion), pulse_us, vref_mv, iref_na (ramp current read from the ramp's slope and the
-* calibration cap), the ramp's rest level and Nsw's off current at Vref.
 .include $ROOT/netlist/notch_analog.sp
 .param t_run = 12u t_start = 12.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
-* abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref) v(ccal) i(vsa)
@@ -16,8 +10,17 @@ tran 10n 36u
 meas tran t_st when v(start)=0.6 rise=1
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
+
+* reset: Cref below 0.1 mV after the pulse, or the logic's 320 ns guard if longer
 let t_rst_from = t_pf + 1n
 meas tran t_rst when v(xdut.ramp)=1e-4 fall=1 td=$&t_rst_from
+let reset_us = (t_rst - t_pf)*1e6
+let guard_us = 0.32
+if reset_us gt guard_us
+  let guard_us = reset_us
+end
+
+* ramp current from the slope and the calibration cap
 meas tran vref_st find v(xdut.vref) at=$&t_st
 let t_rest = t_st - 5n
 meas tran rest_v find v(xdut.ramp) at=$&t_rest
@@ -27,13 +30,9 @@ meas tran t20 when v(xdut.ramp)=$&v20 rise=1
 meas tran t80 when v(xdut.ramp)=$&v80 rise=1
 let t_cal = t_st + 1.2u
 meas tran vcal find v(ccal) at=$&t_cal
+
 let t_end = t_pf + 320n
 meas tran iavg avg i(vsa) from=$&t_st to=$&t_end
-let reset_us = (t_rst - t_pf)*1e6
-let guard_us = 0.32
-if reset_us gt guard_us
-  let guard_us = reset_us
-end
 let pulse_us = (t_pf - t_pr)*1e6
 let window_us = (t_pf - t_st)*1e6 + guard_us
 let idda_ua = -iavg*1e6

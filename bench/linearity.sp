@@ -1,14 +1,8 @@
 Notch-Thermo linearity: conversions at 0 to 100 C in 10 C steps, error against the endpoint line
-* One conversion at each temperature (option temp, then a new transient); the pulse width as the
-* host counts it, Vref at the start and the charging current from the ramp's slope. error_c is the
-* largest distance of pulse(T) from the line through pulse(0) and pulse(100), in C at that line's
-* slope; s0/s100 are the local sensitivities over 0-10 and 90-100 C.
 .include $ROOT/netlist/notch_analog.sp
 .param t_run = 7u t_start = 7.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
-* abstol and vntol tightened: with the defaults a conversion at slow, 80 C stopped on "timestep too small"
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 
 .control
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref) v(ccal)

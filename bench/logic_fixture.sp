@@ -1,26 +1,18 @@
-* Fixture shared by the benches that run the logic (system, offset): notch_ctrl and the host
-* counter in ngspice's d_cosim (Icarus), the 100 MHz clock as a digital source, and the bridges.
-* Not a deck by itself. The deck supplies: vddd; the host's rst_n and conv as analog levels on
-* nodes rstn_a and conv_a; the IP's trip, pulse and bgood; and it takes cal, trim0..4, run and
-* start (vddd level, from kit buffers) and the read-outs below (0/1 V).
-*
-* Shim vectors (rtl/notch_shim.sv): input clk rst_n conv trip pulse bgood; output cal trim[4:0]
-* run start ready error trim_code[4:0] host_count[11:0] conversion_number[3:0] (31 bits: the
-* Icarus bridge keeps a port in one 32-bit word). The logic's outputs come 10 ns after the clock
-* (d_cosim delay); the benches keep their largest time step at that delay, or the bridge reports
-* time reversals.
+* The logic's outputs come 10 ns after the clock (d_cosim delay): keep the largest time step at that
+* delay, or the bridge reports time reversals.
 
-* ---- clock: a d_nand ring, 5 ns each way = 100 MHz, enabled 11 ns after the start; purely
-* digital, so it costs the analog solver no time step ----
+* ---- clock: d_nand ring, 5 ns each way; a deck may drive clkrun low to stop it ----
 vclken clken_a 0 pwl(0 0 10n 0 11n 1)
 aclken [clken_a] [clken] lf_abr1
-aclk [clken clk] clk lf_ring
+aclkrun clkrun lf_pullup
+aclk [clken clkrun clk] clk lf_ring
 .model lf_ring d_nand rise_delay=5n fall_delay=5n input_load=0
+.model lf_pullup d_pullup load=0
 
-* ---- the host's reset and conversion request ----
+* ---- host's rst_n and conv ----
 ahost [rstn_a conv_a] [rstn_d conv_d] lf_abrd
 
-* ---- the logic and the host counter: one d_cosim instance ----
+* ---- logic and host counter: one d_cosim instance ----
 ashim [clk rstn_d conv_d trip_d pulse_d bgood_d]
 + [cal_d trim4_d trim3_d trim2_d trim1_d trim0_d run_d start_d ready_d err_d
 +  tc4_d tc3_d tc2_d tc1_d tc0_d
@@ -28,8 +20,7 @@ ashim [clk rstn_d conv_d trip_d pulse_d bgood_d]
 +  nc3_d nc2_d nc1_d nc0_d] lf_shim
 .model lf_shim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/notch_shim.vvp"] delay=10n
 
-* ---- logic outputs into the IP: dac_bridge, then the kit buffer that a synthesised output
-* would be, on vddd (real edge and drive) ----
+* ---- logic outputs: dac_bridge, then a kit buffer on vddd ----
 adrv [cal_d trim0_d trim1_d trim2_d trim3_d trim4_d run_d start_d]
 +    [cal_b trim0_b trim1_b trim2_b trim3_b trim4_b run_b start_b] lf_dbr
 xbcal   cal   cal_b   vddd 0 sg13g2_buf_1
@@ -41,8 +32,7 @@ xbtrim4 trim4 trim4_b vddd 0 sg13g2_buf_1
 xbrun   run   run_b   vddd 0 sg13g2_buf_1
 xbstart start start_b vddd 0 sg13g2_buf_1
 
-* ---- the IP's outputs into the logic: the receiving kit cell on vddd (the synchroniser's and
-* the host's input), about 20 fF of wire, then adc_bridge ----
+* ---- IP outputs: receiving kit cell on vddd, 20 fF of wire, adc_bridge ----
 xrtrip  trip_l  trip  vddd 0 sg13g2_buf_1
 xrpulse pulse_l pulse vddd 0 sg13g2_buf_1
 xrbgood bgood_l bgood vddd 0 sg13g2_buf_1
@@ -51,7 +41,7 @@ cwpulse pulse 0 20f
 cwbgood bgood 0 20f
 aback [trip_l pulse_l bgood_l] [trip_d pulse_d bgood_d] lf_abrd
 
-* ---- read-outs for .control (ready, error, trim code, host count, conversion number) ----
+* ---- read-outs for .control ----
 aread [ready_d err_d tc4_d tc3_d tc2_d tc1_d tc0_d
 +      hc11_d hc10_d hc9_d hc8_d hc7_d hc6_d hc5_d hc4_d hc3_d hc2_d hc1_d hc0_d
 +      nc3_d nc2_d nc1_d nc0_d]
@@ -59,7 +49,7 @@ aread [ready_d err_d tc4_d tc3_d tc2_d tc1_d tc0_d
 +      hc11 hc10 hc9 hc8 hc7 hc6 hc5 hc4 hc3 hc2 hc1 hc0
 +      nc3 nc2 nc1 nc0] lf_dread
 
-* ---- bridge models: explicit delays and edges; one adc threshold (no x band) ----
+* ---- bridge models: one adc threshold, so no x reaches Icarus ----
 .model lf_abr1 adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
 .model lf_abrd adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 .model lf_dbr dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1e-15

@@ -180,14 +180,14 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
    * - R3-3
      - system.count_error compared the host count with the same pulse, so any width passed.
      - serious
-     - PLACEHOLDER_R33
-     - PLACEHOLDER_R33C
+     - The system bench holds each conversion's pulse against Cref·Vref/Iref + t_d from its own run (Vref where the ramp meets it, the ramp's slope with Cref from the calibration cap, the delay from the ramp meeting Vref to trip), compares the first conversion after the trim with the next, and bounds the delay. Limits from the budgets: 25 ns, 5 ns and 200 ns.
+     - own rows pulse_expected, pulse_repeat and pulse_delay at every corner, system_mismatch and system_mismatch_delay over three fixed seeds a corner; planted fault discharge_switch_long (upper reset device written with l=13u) fails pulse_repeat at every corner. The check found the ramp's starting step of 0.5-1.7 mV, mended in the core (the idle charging current goes to vss).
    * - R3-4
      - Bias lost during a conversion cut the pulse with error unchanged; with conv held high error
        was cleared one conversion later.
      - serious
-     - PLACEHOLDER_R34
-     - PLACEHOLDER_R34C
+     - error describes the last conversion: set when it is cut by bias loss, a missed rise or the watchdog, kept until the next conversion ends normally, never cleared when conv is accepted.
+     - recorded runs with a dip to 0.5 V after ready and during a conversion at the three corners (doc/crossings.md); the logic's own bench is not built yet (pending).
    * - R3-5
      - The trim step was (I_cell/I_tail)·2nφt, proportional to absolute temperature, while the
        offset it cancels is flat: a sample trimmed at 27 C read -1.10 mV at 100 C.
@@ -198,8 +198,8 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
      - convert at fs, 1.32 V, bcs passives, 0 C stopped with 'timestep too small' at node cal on the
        trip edge.
      - serious
-     - PLACEHOLDER_R36
-     - PLACEHOLDER_R36C
+     - Not solved. The mechanism at cal was found (the falling ramp couples through the ramp switches' gates into cal_n, which only a weak pMOS holds, and kicks cal, a small node held at 0 V, across zero); the same stall hits run, start and a bench buffer's inner node in 1-3 of about 140 conversions a 0-100 C sweep. Every solver setting tried moved the stall rather than removing it, so the benches now share one setting (gear, reltol 1e-4, default tolerances), and the 12 fF wire estimate on cal is in the netlist. The comparator's ramp switches could take their gate from a restored node; not done yet.
+     - every bench at the three corners and the twelve crossings (doc/crossings.md); a stalled run gives no value and fails its row, never passes.
    * - R3-7
      - loop printed pm_deg = 180 for a dead generator or a probe on the wrong node.
      - moderate
@@ -227,8 +227,8 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
      - The supply row swept vdda only; a wrong note on bgood; long file headers and review tags in
        code; an inherited timescale.
      - minor
-     - PLACEHOLDER_R310
-     - PLACEHOLDER_R310C
+     - The supply bench sweeps vddd as well as vdda and prints the worse. The bias-good note is corrected (the sink is 16-42% of Iref). Netlists, benches and RTL lost their long headers and review tags; notch_ctrl has its own timescale.
+     - supply bench (row supply, the worse of both sweeps); doc/failures.md.
 
 Review of the changed design (R4-1 to R4-5)
 -------------------------------------------
@@ -284,5 +284,5 @@ reviewer worked the cases by hand and with small op, dc and transient runs of th
    * - R4-5
      - The error flag had no defined reset value: a conversion cut by rst_n could read as good.
      - minor
-     - PLACEHOLDER_R45
-     - PLACEHOLDER_R45C
+     - error resets to 0 with rst_n; the README states that a conversion cut by rst_n has no valid status.
+     - README's integration rules; the logic's own bench is not built yet (pending).

@@ -1,31 +1,11 @@
-// notch_ctrl: sequencer of the Notch-Thermo sensor.
-//
-// Power-up: wait for the synchronised bias-good (DR-7), let the core settle T_SETTLE clocks,
-// trim the comparator's offset by a 5-bit SAR with cal = 1 (MSB first from the mid code 16,
-// each trial bit held T_BIT clocks, the bit kept when the synchronised trip reads 1), then
-// cal = 0, T_GUARD clocks, ready = 1.
-// Conversion (DR-2): conv sampled while ready -> run = 1; start (one clock) once the
-// synchronised trip has read low for 2 clocks, which is also at least one clock after run rose;
-// the synchronised pulse must rise within T_RISE clocks of start and fall within T_WATCH clocks;
-// then run = 0 and T_RESET clocks (Cref empties) before ready returns. A missed rise or the
-// watchdog drops run, sets error (held until the next accepted conv) and returns to ready.
-// Losing bias-good at any time clears ready and restarts from the bias-good wait (re-trim).
-//
-// Comparator sense (netlist/notch_comp.sp): trip = 1 when inp > inn + Vth(c), Vth rises with the code
-// c = trim; during cal inp = inn, so trip = 1 means the threshold is still below zero and the
-// trial bit is kept.
-//
-// clk is the host's 100 MHz clock; conv is driven by the host in this clock domain. trip, pulse
-// and bgood come from the analog side and each passes a 2-flop synchroniser. rst_n is
-// asynchronous: it clears every flop at once and is released through a 2-flop reset
-// synchroniser, so no flop leaves reset on a different clock from another.
-// All outputs are flops: the analog side sees no combinational glitches.
+// Start-up trim and conversion sequencer of the Notch-Thermo sensor.
 
+`timescale 1ns/1ps
 `default_nettype none
 
 module notch_ctrl #(
     parameter int unsigned T_SETTLE = 512,   // core settling after bgood, clocks (5.12 us)
-    parameter int unsigned T_BIT    = 256,   // one SAR decision, clocks (2.56 us, comparator at slow)
+    parameter int unsigned T_BIT    = 256,   // one SAR decision, clocks (2.56 us)
     parameter int unsigned T_GUARD  = 32,    // after cal falls, clocks (inp back on the ramp)
     parameter int unsigned T_RESET  = 32,    // Cref discharge after a conversion, clocks
     parameter int unsigned T_WATCH  = 2048,  // longest pulse, clocks (20.48 us)
@@ -42,7 +22,7 @@ module notch_ctrl #(
     output logic            run,        // releases the pulse flip-flop's reset
     output logic            start,      // one-clock start of the pulse
     output logic            ready,      // trimmed and idle: conv is accepted
-    output logic            error,      // last conversion missed its rise or hit the watchdog
+    output logic            error,      // last conversion was cut: bias loss, missed rise or watchdog
     output logic [4:0]      trim_code   // result of the last trim (16 until a trim ends)
 );
 
@@ -64,7 +44,7 @@ module notch_ctrl #(
     localparam logic [CW-1:0] N_WATCH  = CW'(T_WATCH - 1);
     localparam logic [CW-1:0] N_RISE   = CW'(T_RISE);
 
-    // ---- reset synchroniser: asynchronous assertion, release on a clock edge ----
+    // ---- reset synchroniser ----
     logic [1:0] rst_sy;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rst_sy <= 2'b00;
@@ -72,7 +52,7 @@ module notch_ctrl #(
     end
     wire logic rst_q_n = rst_sy[1];
 
-    // ---- 2-flop synchronisers on the asynchronous inputs ----
+    // ---- input synchronisers ----
     logic [1:0] trip_sy, pulse_sy, bgood_sy;
     always_ff @(posedge clk or negedge rst_q_n) begin
         if (!rst_q_n) begin
@@ -107,7 +87,7 @@ module notch_ctrl #(
     logic [4:0] sar_bit;      // one-hot trial bit
     logic [1:0] low_cnt;      // clocks the synchronised trip has read low (saturates at 2)
 
-    // The SAR decision on the trial bit: kept when trip_s = 1, cleared otherwise.
+    // trial bit kept while the threshold is still below zero (trip high with inputs tied)
     wire logic [4:0] sar_keep = trip_s ? trim : (trim & ~sar_bit);
 
     always_ff @(posedge clk or negedge rst_q_n) begin
@@ -124,7 +104,7 @@ module notch_ctrl #(
             error     <= 1'b0;
             trim_code <= MID;
         end else if (!bgood_s && (state != S_BGOOD)) begin
-            // DR-7: bias lost: everything back to the reset values but error, then re-trim.
+            // Bias lost: back to the reset values and re-trim; a conversion in progress is cut.
             state     <= S_BGOOD;
             cnt       <= '0;
             sar_bit   <= 5'b10000;
@@ -135,6 +115,7 @@ module notch_ctrl #(
             start     <= 1'b0;
             ready     <= 1'b0;
             trim_code <= MID;
+            if (run) error <= 1'b1;
         end else begin
             start <= 1'b0;
             cnt   <= cnt + 1'b1;
@@ -177,15 +158,13 @@ module notch_ctrl #(
                     cnt <= '0;
                     if (conv) begin
                         ready   <= 1'b0;
-                        error   <= 1'b0;
                         run     <= 1'b1;
                         low_cnt <= 2'd0;
                         state   <= S_ARM;
                     end
                 end
                 S_ARM: begin
-                    // DR-2: start only once trip has been seen low twice in a row; the first
-                    // such reading is one clock after run rose at the earliest.
+                    // Start once trip has read low twice, at least one clock after run rose.
                     if (trip_s)                 low_cnt <= 2'd0;
                     else if (low_cnt != 2'd2)   low_cnt <= low_cnt + 2'd1;
                     if (!trip_s && (low_cnt == 2'd1)) begin
@@ -214,6 +193,7 @@ module notch_ctrl #(
                     if (!pulse_s) begin                 // trip ended the pulse
                         cnt   <= '0;
                         run   <= 1'b0;
+                        error <= 1'b0;
                         state <= S_RESET;
                     end else if (cnt == N_WATCH) begin  // watchdog
                         cnt   <= '0;

@@ -13,19 +13,27 @@ a cascoded pMOS copy of Iref charges a cap_cmim Cref; a trimmed comparator ends 
 ramp reaches Vref. SystemVerilog logic trims the comparator's offset at every
 power-up (five-bit successive approximation through cal switches) and sequences the conversions.
 
-This is the first cut: every block is transistors or kit cells, the logic runs with them through
-ngspice's d_cosim, and the whole IP converts at the typical corner. What is not met or not built
-yet is listed in `signoff/pending`, which CI prints.
+The timing core is drawn in KLayout from the kit's PCells and signed off on its own (DRC, LVS and
+the start-up row on the extracted core); every other row simulates the extracted core with the
+comparator, the pulse block and the logic as schematic and kit cells, the logic through ngspice's
+d_cosim. The comparator trims its offset by a current steered into the sources of a degenerated
+pair, so a trim step is a current times a kit resistance. What is not met or not built yet is
+listed in `signoff/pending`, which CI prints.
+
+![drawn timing core](doc/notch_core_layout.png)
+
+*The drawn timing core (doc/notch_core_layout.png, made by `layout/plot_core.py` from the GDS that
+`layout/notch_core.py` writes): the pMOS mirror row on top, the nMOS rows, Cref and Cv below.*
 
 ## Block diagram
 
 ```
  vdda ─┬──────────────────────────────────────────────────────────────┐
-       │ notch_core                                                    │ notch_comp
-       │  SCM + VFCM generator, Iref shaping (rppd PTAT share), start-up│
-       │  vref ────────────────────────────────────────────────────────┼──► inn   pMOS pair, nMOS mirror,
-       │  vbp, vbpc (Iref copies) ─────────────────────────────────────┼──► tail  steered 5-bit trim,
-       │  bgood ──► logic                                              │          half-step shift in cal,
+       │ notch_core (drawn)                                            │ notch_comp
+       │  SCM + VFCM generator, Iref shaping (rppd PTAT share), start-up│  local bias diodes on ibp, ibc
+       │  vref ────────────────────────────────────────────────────────┼──► inn   pMOS pair, split tail,
+       │  ibp, ibc (cascoded nMOS sinks, 4 Iref and Iref) ─────────────┼──► bias  trim steered into the
+       │  bgood = Iref good · comparator headroom · vdda against I0    │          sources through Rs,
        │  charging copy ─► steering pair ─► ramp ─ Cref (cmim) ────────┼──► inp   cal switches, replica-
        │                       └─► dump      └─ Nsw ◄─ vdda inv ◄ ramp_en       biased inverters ─► trip
        │                                                                         │
@@ -36,11 +44,15 @@ yet is listed in `signoff/pending`, which CI prints.
 
 | block | file | ports |
 |---|---|---|
-| notch_core | netlist/notch_core.sp | vdda vss ramp_en ramp vref vbp vbpc bgood |
-| notch_comp | netlist/notch_comp.sp | vdda vss inp inn cal trim0..trim4 vbp vbpc trip |
+| notch_core | netlist/notch_core.sp, layout/notch_core.py | vdda vss ramp_en ramp vref ibp ibc bgood |
+| notch_comp | netlist/notch_comp.sp | vdda vss inp inn cal trim0..trim4 vbp vbpc trip (vbp, vbpc: its local bias nodes, fed by the core's sinks) |
 | notch_pulse | netlist/notch_pulse.sp | vddd vss start run trip pulse ramp_en |
+| notch_wires | netlist/notch_wires.sp | the nets between blocks, with their estimated wire capacitance |
 | notch_analog | netlist/notch_analog.sp | vdda vddd vss start run cal trim0..trim4 pulse trip bgood |
 | notch_ctrl | rtl/notch_ctrl.sv | clk rst_n conv trip pulse bgood → cal trim[4:0] run start ready error trim_code[4:0] |
+
+The design and the reasons for its changes are in doc/design.md; the review findings with their
+cover are in doc/design_review.rst, and the design failures met on the way in doc/failures.md.
 
 ## Results
 
@@ -76,10 +88,13 @@ In the system run at typical the logic raised ready 20.3 us after power-up and t
 
 ## Integration rules
 
-- rst_n must stay low until vdda has reached 1.08 V, and must go low again whenever vdda dips
-  below it (the SoC's power-on reset of the analog supply). bgood shows only that Iref is above
-  about half its final value, which the generator reaches well below 1.08 V; a trim taken there
-  would be kept.
+- bgood rises only when Iref is up and vdda is high enough for the comparator and the generator
+  (0.87-1.04 V over the corners and 0-100 C, 18-97 mV of hysteresis), so a trim is never decided on
+  a low supply. The port rule stays as a second guard: rst_n low until vdda has reached 1.08 V, and
+  low again whenever vdda dips below it.
+- error describes the last conversion: it is set when that conversion is cut by bias loss, a
+  missed pulse rise or the watchdog, and it stays until the next conversion ends normally. rst_n
+  clears it; a conversion cut by rst_n has no valid status.
 - Each digital input enters the analog blocks through an inverter on vdda; vdda and vddd may each
   sit anywhere in 1.08 to 1.32 V.
 - The host counts clock edges while pulse is high: one count is 10 ns. conv is a level; held high,
@@ -87,27 +102,36 @@ In the system run at typical the logic raised ready 20.3 us after power-up and t
 
 ## Using it
 
-Needed on the machine: ngspice 45 with its Icarus co-simulation library (d_cosim, ivlng), Icarus
-Verilog 13, Verilator, Yosys with read_slang, the IHP SG13G2 kit under PDK_ROOT, GNU make, and the
-sign-off command `signoff`, which this project needs as a tool: it runs the benches at the
-corners and judges every figure against the specification's limits. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+Needed on the machine: ngspice 45 with its co-simulation libraries (d_cosim with Icarus, and
+Verilator through ngspice's vlnggen), Icarus Verilog 13, Verilator, Yosys with read_slang, KLayout's
+Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under PDK_ROOT, GNU make, and the sign-off
+command `signoff`, which this project needs as a tool: it runs the benches at the corners, draws
+nothing itself, checks the drawn core's DRC and LVS, and judges every figure against the
+specification's limits. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`.
 
-    make demo    the whole circuit at the typical corner: power-up, trim, conversions; prints what it did
-    make test    builds and lints the logic, checks generated files, runs `signoff run` on each
-                 configuration in signoff/, prints signoff/pending (what CI runs: .ci/run)
+    make demo        the whole circuit at the typical corner: power-up, trim, conversions
+    make test        builds and lints the logic, draws the core and checks it with layout/rules.py,
+                     runs the rule script's cases, checks generated files, runs `signoff run` on each
+                     configuration in signoff/, prints signoff/pending (what CI runs: .ci/run)
+    make layout      build/gds/notch_core.gds and doc/notch_core_layout.png
+    make crossings   each block's shortest bench at the crossings of the ranges (doc/crossings.md)
+    make records     the recorded system runs: slow supply ramp, late vdda, dips (doc/crossings.md)
+    make offset-supply  the 30 seeds trimmed at 1.08 V and read at 1.32 V, and the reverse
 
 While designing, one bench at one corner: `signoff sim signoff/notch.toml BENCH --corner typical`.
 
 ## Layout of the repository
 
-netlist/ (blocks; `notch_comp_regular.py` typed out the comparator's regular runs of unit
-devices, and `make test` checks them against the netlist), rtl/ (logic and the d_cosim shim), bench/ (ngspice decks; `*_fixture.sp` are
-shared parts that decks include; `loop_copy.py` generates the opened core copy inside
-`bench/loop.sp`), signoff/ (configuration, the locked limits' copy, pending list), doc/
-(design review, design failures), tests/faults/ (planted faults, each a patch that signoff
-applies to a copy). The model, the logic's bench, the flow and the layout are not built yet.
+netlist/ (blocks; `notch_comp_regular.py` typed out the comparator's regular runs of unit devices,
+and `make test` checks them against the netlist), layout/ (the core's drawing script, its plot, and
+`rules.py`, the project's own measure of LU.b and the wide-metal spacing rules), rtl/ (logic and the
+d_cosim shim), bench/ (ngspice decks; `*_fixture.sp` are shared parts that decks include;
+`loop_copy.py` generates the opened core copy inside `bench/loop.sp`; `rec_*.sp` are the recorded
+runs), signoff/ (configurations, the locked limits' copies, pending list), doc/ (design, design
+review, design failures, crossings and recorded runs), tests/cases/ (the rule script's cases, the
+crossing and record corners), tests/faults/ (planted faults, each a patch that signoff applies to a
+copy). The model, the logic's bench, the flow and the datasheet are not built yet.
 
 ## CI time
 

@@ -106,7 +106,8 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - **Values lost between analyses.** A `let` vector lives in its analysis' plot. Fix: keep each
   result in a `set` variable at once.
 - **A conversion at slow, 80 C stopped on 'timestep too small' at a bench buffer's inner node.**
-  Fix: abstol 1e-13 and vntol 1e-7 in the conversion and logic benches.
+  abstol 1e-13 and vntol 1e-7 in the conversion and logic benches moved the stall, they did not
+  remove it (see below).
 - **The operating point at slow, 0 C failed with vdda up (sweeps that started from it).** Fix:
   every conversion bench starts from vdda = 0 and waits 6 us after the 1 us ramp.
 - **The startup bench stopped with an ngspice error when bgood never rose** (a generator with its
@@ -115,6 +116,39 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - **The system bench's first read-out compared the last latched count with the second pulse.** With
   conv held high the IP converted four times in the run. Fix: each count is read 200 ns after its
   own pulse's fall.
+- **The whole-IP rows passed any pulse width.** system.count_error compared the host count with the
+  same pulse, so a pulse cut short, started from a charged Cref or ended by a mistrimmed comparator
+  still read under 1 count. Cause: the bench had no expectation of its own for the width. Fix: the
+  system bench holds each conversion's pulse against Cref·Vref/Iref + t_d from the run's own Vref
+  (where the ramp meets it), ramp slope (Cref from a calibration cap) and comparator delay
+  (system.pulse_error_ns), compares the first conversion after the trim with the next one
+  (system.repeat_ns) and prints the delay (system.delay_ns). A discharge switch drawn with l=13u
+  (planted fault) fails the repeat row at every corner (1.3-5.8 us).
+- **The ramp started with a 0.5-1.7 mV step.** Seen by the new pulse check on commit 7a34b60: the
+  pulse was 10-41 ns short of Vref/slope + t_d (typical 28 ns, slow 40 ns, fast 9 ns) while the
+  current change over the ramp was 0.1-0.2 % and Cref was empty to about 1 uV; the mid-ramp line met
+  the pulse's start at +1.2 mV (typical), +1.7 mV (slow), +0.5 mV (fast). Fix (core, d8bff92): the
+  charging current idles into vss; the step is now -0.06 to -0.5 mV and the pulse error 2-23 ns at
+  the corners and crossings.
+- **Conversions stop on 'timestep too small' at a node held at a rail (R3-6).** First seen at node
+  cal (fs, 1.32 V, bcs, 0 C, abstol 1e-13, vntol 1e-7); in sweeps of the conversion bench over 13
+  corners and 0-100 C it also hit run, start and the bench buffers' inner node xbrun.net1, 1-3 of
+  about 140 conversions a sweep. Mechanism seen at cal: when the pulse ends, Nsw empties Cref in
+  about 100 ns and the falling ramp couples through the ramp switches' gates (xs1a, xs1b) into cal_n,
+  which only the comparator's weak entry pMOS holds; cal_n dips 2 mV and kicks cal (3 fF before the
+  wire estimate, held at 0 V by the buffer's nMOS) across zero by about 10 uV. At run the and2 of
+  notch_pulse kicks its input by about 3 mV when trip resets it. Every setting tried (node tolerance
+  0.1, 1 and 10 uV, KLU, gmin 1e-10, rshunt 1e12, trap, bypass 0, inverters in place of the bench
+  buffers, 100 kohm bench loads) converges at the cases it was tried on and fails at others. Turning
+  the kit's gate current off (a copy of the model, diagnosis only) converged one case, as did every
+  other change, so the cause is not established. The benches now use one setting everywhere (gear,
+  reltol 1e-4, default tolerances, in bench/convert_fixture.sp and each logic deck); the stall stays
+  open and shows as a run that gives no value, never as a passing figure.
+- **A 1 ms supply ramp with the logic running took over 15 min of CPU.** The d_cosim bridges need
+  the analog step to follow the clock (with 1 us steps the host counted 874 for a 10.1 us pulse).
+  Fix: the recorded ramp bench stops the clock while the logic has nothing to do (before rst_n or
+  bgood, and in ready with conv low), makes each rising clock edge an analog breakpoint while it
+  runs, and stops after the judged conversion: 50-90 s a run.
 
 ## Layout of notch_core
 

@@ -1,0 +1,127 @@
+# Crossings and recorded runs
+
+CI runs every row at the three corners of the specification (typical, slow, fast). Before the
+corners count as closed, each block's shortest bench also runs once at the crossings that the
+specification's ranges allow, and the whole IP runs through supply sequences that are too long for
+CI. Both are make targets, and their results are kept here, failures too.
+
+## Crossings
+
+`make crossings` writes `build/crossings/notch.toml` (signoff/notch.toml with the corners of
+`tests/cases/crossings.toml`) and runs, at each added corner and its own temperature, the benches
+convert, startup, loop, comp and system without mismatch, and offset with two fixed-seed samples.
+
+| corner | process | vdda / vddd (V) | passives | temp (C) | why |
+|---|---|---|---|---|---|
+| ss_hot | ss | 1.08 / 1.08 | wcs | 100 | slow process hot (slow itself is ss at 0 C) |
+| ff_cold_low | ff | 1.08 / 1.08 | bcs | 0 | fast process cold at low supply |
+| ff_hot_low | ff | 1.08 / 1.08 | bcs | 100 | fast and hot at low supply |
+| sf_cold, sf_hot | sf | 1.2 / 1.2 | typical | 0, 100 | skewed process, both ends |
+| fs_cold, fs_hot | fs | 1.2 / 1.2 | typical | 0, 100 | skewed process, both ends |
+| fs_cold_high | fs | 1.32 / 1.32 | bcs | 0 | where a conversion once stopped on "timestep too small" |
+| ss_bcs | ss | 1.08 / 1.08 | bcs | 0 | passives against transistors |
+| ff_wcs | ff | 1.32 / 1.32 | wcs | 100 | passives against transistors |
+| vdda_low | tt | 1.08 / 1.32 | typical | 27 | supplies apart |
+| vdda_high | tt | 1.32 / 1.08 | typical | 27 | supplies apart |
+
+Run on 2026-12-24 on the netlists of commit 7a34b60 (schematics with the wire estimates), with
+the conversion and system benches of this change. CPU time 62 min for the twelve corners, on one
+ngspice thread a run.
+
+| corner | window (us) | pulse (us) | Vref (mV) | Iref (nA) | startup (%) | PM (deg) | comp delay (ns) | step (mV) | offset after trim (mV) | count error | pulse error (ns) | repeat (ns) | delay in IP (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 9.72 | 9.40 | 298 | 156 | 0.0036 | 91.1 | 93 | 0.85 | -0.39, 0.13 | 0.40 | **27.0** | 1.94 | 115 |
+| ff_cold_low | 8.78 | 8.46 | 332 | 158 | 0.0005 | 91.3 | 77 | 0.66 | 0.25, -0.13 | 0.20 | **26.1** | 1.16 | 98 |
+| ff_hot_low | 4.28 | 3.96 | 169 | 175 | 0.0002 | 90.2 | 82 | 0.64 | 0.09, -0.30 | 0.26 | 9.4 | 0.47 | 95 |
+| sf_cold | 12.81 | 12.49 | 440 | 157 | 0.0027 | 90.8 | **no value** | 0.84 | -0.10, 0.22 | 0.88 | **30.9** | 1.60 | 106 |
+| sf_hot | 7.57 | 7.25 | 266 | 166 | 0.0009 | 90.9 | 89 | 0.75 | -0.17, -0.09 | 0.54 | 11.0 | 1.32 | 108 |
+| fs_cold | 11.15 | 10.83 | 364 | 150 | 0.0011 | 91.4 | 85 | 0.80 | 0.01, 0.18 | 0.15 | **37.6** | 1.50 | 114 |
+| fs_hot | 5.74 | 5.42 | 194 | 162 | 0.0001 | 90.6 | 91 | 0.74 | -0.11, -0.06 | 0.53 | 18.6 | 0.90 | 113 |
+| fs_cold_high | 9.49 | 9.17 | 369 | 162 | 0.0001 | 91.0 | 82 | 0.68 | 0.18, -0.09 | 0.36 | **34.3** | 1.15 | 106 |
+| ss_bcs | 11.56 | 11.24 | 484 | 173 | 0.043 | 90.9 | 83 | 0.72 | 0.15, 0.05 | 0.51 | **35.9** | 1.40 | 100 |
+| ff_wcs | 5.50 | 5.18 | 156 | 150 | 0.0002 | 90.4 | 93 | 0.84 | -0.24, 0.17 | 0.28 | 10.1 | 0.67 | 122 |
+| vdda_low | 10.56 | 10.24 | 356 | 156 | 0.0019 | 91.2 | 83 | 0.79 | -0.07, 0.11 | 0.22 | 24.5 | 1.70 | 105 |
+| vdda_high | 10.54 | 10.22 | 357 | 156 | 0.0009 | 91.2 | 88 | 0.79 | -0.06, 0.12 | 0.13 | **38.7** | 1.50 | 116 |
+
+Limits: window 20 us (stretch 10 us), startup 1 %, phase margin 45 deg, offset ±1 mV, count error
+1 count, and the whole-IP checks of the system bench, pulse error 25 ns, repeat 5 ns and delay
+200 ns. The comparator's delay and step come from its own bench; the delay in the IP is read in the
+system run from the ramp meeting Vref to trip, with the trimmed offset in it.
+
+What missed on those netlists:
+
+- **Pulse error, 7 of 12 corners (26-39 ns against 25 ns).** The ramp started with a step of 0.5
+  to 1.7 mV, so the pulse was shorter than Vref over the ramp's slope by that step's time. The same step made the row
+  miss at typical and slow.
+- **The comparator bench gave no value at sf_cold** (its operating point failed, "timestep too
+  small"). The comparator worked in the system run at that corner (delay 106 ns, count error
+  0.88). Open, in the comparator bench.
+- The stretch window (10 us) is missed at sf_cold, ss_bcs, fs_cold, vdda_low and vdda_high, as at
+  the typical and slow corners.
+
+Every other figure met its limit.
+
+Commit d8bff92 lets the charging current idle into vss, and the system bench was run again at the
+twelve crossings on it (commit 1e20b91, 2026-12-24). The ramp's step is now -0.06 to -0.50 mV and
+every whole-IP row is met:
+
+| corner | count error | pulse error (ns) | repeat (ns) | delay in IP (ns) | ramp step (mV) | current change over the ramp (%) |
+|---|---|---|---|---|---|---|
+| ss_hot | 0.28 | 11.1 | 1.42 | 115 | -0.16 | -0.24 |
+| ff_cold_low | 0.89 | 10.6 | 1.81 | 98 | -0.11 | -0.34 |
+| ff_hot_low | 0.63 | 6.2 | 0.09 | 96 | -0.15 | -0.28 |
+| sf_cold | 0.33 | 23.3 | 1.90 | 106 | -0.42 | -0.10 |
+| sf_hot | 0.88 | 19.0 | 1.34 | 108 | -0.50 | +0.39 |
+| fs_cold | 0.62 | 6.2 | 2.30 | 114 | -0.06 | -0.33 |
+| fs_hot | 0.23 | 1.9 | 1.03 | 113 | -0.06 | -0.38 |
+| fs_cold_high | 0.59 | 6.4 | 1.91 | 106 | -0.09 | -0.37 |
+| ss_bcs | 0.21 | 20.1 | 2.00 | 100 | -0.11 | -0.44 |
+| ff_wcs | 0.71 | 6.6 | 1.46 | 122 | -0.14 | -0.17 |
+| vdda_low | 0.58 | 18.5 | 1.90 | 105 | -0.10 | -0.30 |
+| vdda_high | 0.36 | 2.7 | 2.20 | 116 | -0.14 | -0.29 |
+
+The current change over the ramp exceeds its 0.3 % budget at seven crossings (up to 0.44 % at
+ss_bcs), and sf_cold keeps only 1.7 ns of the pulse error's margin; both are open in the core.
+
+The convert bench converged at all twelve corners here. Over the full 0-100 C sweep of the
+conversion bench at 13 corners, 1-3 of about 140 conversions a sweep stop on "timestep too small"
+at a node held at a rail (run, start, cal, or a bench buffer's inner node) when a logic edge kicks
+it, whatever the solver settings; see doc/failures.md.
+
+## Recorded system runs
+
+`make records` (or one of `make record-ramp`, `record-ramp-early`, `record-late`, `record-dip`,
+`record-dip-conv`) runs the whole IP with its logic at typical, slow and fast. Each run prints
+`failures = 0` when it passes: no error where none is due, bgood steady once it has risen, and the
+judged conversion within the system bench's limits (pulse error 25 ns, delay 200 ns, count error
+1 count).
+
+Run on 2026-12-24 on commit 1e20b91 (netlists of d8bff92), with the logic of this change
+(rtl/notch_ctrl.sv: error set by bias loss, never cleared by an accepted conv). CPU time 70-100 s a
+run. All fifteen runs pass.
+
+| run | corner | bgood at vdda (V) | ready at vdda (V) | trim code | other checks | pulse error (ns) | delay (ns) | count error | failures |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 ms ramp, rst_n at 1.08 V | typical | 0.92 | 1.10 | 16 | bgood steady | 14.4 | 110 | 0.60 | 0 |
+| | slow | 1.03 | 1.08 | 16 | bgood steady | 16.2 | 116 | 0.10 | 0 |
+| | fast | 0.92 | 1.10 | 16 | bgood steady | 10.4 | 103 | 0.00 | 0 |
+| 1 ms ramp, rst_n at 2 us | typical | 0.92 | 0.94 | 16 | bgood steady | 14.4 | 110 | 0.60 | 0 |
+| | slow | 1.03 | 1.05 | 16 | bgood steady | 14.6 | 117 | 0.30 | 0 |
+| | fast | 0.92 | 0.94 | 16 | bgood steady | 10.4 | 103 | 0.00 | 0 |
+| vdda 100 us after vddd, rst_n at 2 us | typical | full (101.1 us) | full (119.4 us) | 16 | nothing before vdda | 10.3 | 110 | 0.40 | 0 |
+| | slow | full (101.6 us) | full (119.8 us) | 16 | nothing before vdda | 17.5 | 116 | 0.14 | 0 |
+| | fast | full (100.8 us) | full (119.1 us) | 16 | nothing before vdda | 6.4 | 103 | 0.84 | 0 |
+| dip to 0.5 V after ready | typical | fell | again at 50.8 us | 16 | error stays low | 12.4 | 110 | 0.55 | 0 |
+| | slow | fell | again at 51.5 us | 16 | error stays low | 19.1 | 116 | 0.31 | 0 |
+| | fast | fell | again at 50.5 us | 16 | error stays low | 7.1 | 103 | 0.94 | 0 |
+| dip to 0.5 V during a conversion | typical | fell | again at 53.8 us | 16 | error set, cleared by the next conversion | 10.9 | 110 | 0.40 | 0 |
+| | slow | fell | again at 54.6 us | 16 | error set, cleared by the next conversion | 17.2 | 116 | 0.14 | 0 |
+| | fast | fell | again at 53.5 us | 16 | error set, cleared by the next conversion | 6.4 | 103 | 0.85 | 0 |
+
+The sequences behave as specified. With rst_n released early, bgood's supply check holds the trim
+until vdda is 0.92 V (typical, fast) or 1.03 V (slow), and the trim keeps the same code as the run
+that waits for 1.08 V. Nothing happens while vdda is missing. A dip after ready clears ready and the
+logic trims again. A dip during a conversion cuts it and sets error, which stays set through the
+next trim and is cleared when the next conversion ends. On the earlier netlists (7a34b60) the same
+runs passed every sequence check and missed only the pulse error at typical and slow (25-45 ns),
+through the ramp's starting step.
