@@ -26,7 +26,7 @@ $(VVP): $(RTL)
 # library after a .v file only, so the .so is renamed.
 $(VLSO): $(RTL)
 	rm -rf build/rtl/vl && mkdir -p build/rtl/vl
-	cd build/rtl/vl && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log
+	(cd build/rtl/vl && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log)
 	mv build/rtl/vl/.so $@
 
 # The drawn timing core, its plot, and the project's own measure of LU.b and the wide-metal rules
