@@ -30,7 +30,7 @@ xbt4 trim4 th vddd 0 sg13g2_buf_1
 xlt trip_l trip vddd 0 sg13g2_inv_1
 xlb bgood_l bgood vddd 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(bgood) v(vdda) i(vcc) v(trip) v(vref) v(vddd)
 .control
 tran 50n 480u 0 50n
