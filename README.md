@@ -56,35 +56,58 @@ cover are in doc/design_review.rst, and the design failures met on the way in do
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/notch.toml` (CI's command, through
-`.ci/run` on a clean clone) on 2026-12-23, on the schematic netlists: kit devices with junction areas, no extracted layout yet
-(the core is not drawn; see `signoff/pending`). "Worst" is the figure nearest its limit over the
-row's corners, temperatures and samples. Corners: typical tt/1.2 V/27 C, slow ss/1.08 V/0 C (R, C
-high), fast ff/1.32 V/100 C (R, C low); rows with temperatures run them at each corner's process
-and supply.
+Every figure below is from one run of `signoff run signoff/notch.toml` inside `.ci/run` on a clean
+clone of commit dd72be3 with an empty HOME, on 2026-12-24. The timing core is simulated from its
+drawn layout's extraction (capacitance only); the comparator, the pulse block and the wires between
+blocks are schematic with estimated wire loads, the logic runs in d_cosim. signoff's status says
+"on the schematic" because those blocks are not drawn. "Worst" is the figure nearest its limit over
+the row's corners, temperatures and samples. Corners: typical tt/1.2 V/27 C, slow ss/1.08 V/0 C (R,
+C high), fast ff/1.32 V/100 C (R, C low). Rows from "the comparator's local bias" on are the
+project's own.
 
-| row | limit | worst | where | other corners | source |
-|---|---|---|---|---|---|
-| window (conversion window, 0-100 C) | ≤ 20 us | 15.5 us | slow, 0 C | 4.2-15.5 us over 33 runs | schematic |
-| sensitivity | ≥ 30 ns/C | 37.3 ns/C | fast, 100 C | (fast only) | schematic |
-| linearity (endpoint line, 0-100 C) | ≤ 3 C | 1.60 C | fast | typical 0.38, slow 1.36 C | schematic (row asks extracted core: pending) |
-| offset after trim, 30 samples, 27 C | ±1 mV | -0.45 mV | typical, sample 7 | -0.45 to +0.45 mV | schematic |
-| offset after trim, 3 samples a corner (own row, review case R2-2/R2-3) | ±1 mV | -0.55 mV | fast | typical -0.30, slow +0.28 mV | schematic |
-| offset before trim (reported) | none | 4.57 mV | typical | -3.44 to +4.57 mV over 30 samples | schematic |
-| startup (Iref 5 us after a 1 us ramp) | ≤ 1 % | 0.0004 % | slow, 27 C | 9 runs, all ≤ 0.0004 % | schematic |
-| supply (1.08-1.32 V at 27 C) | ≤ 3 C | 0.63 C | slow | typical 0.36, fast 0.36 C | schematic |
-| current (vdda, mean over a conversion) | ≤ 20 uA | 5.8 uA | typical, 27 C | (typical only) | schematic |
-| function_typ (host count against pulse) | ≤ 1 count | 0.85 count | typical | (typical only) | schematic |
-| function | ≤ 1 count | 0.85 count | typical | slow 0.40, fast 0.74 count | schematic |
-| stability (generator loop phase margin) | ≥ 45 deg | 90.4 deg | fast, 100 C | 90.4-91.6 deg over 6 runs | schematic |
-| model, logic, route, slack_slow, slack_fast | see limits | not built yet | | | pending |
-| window_stretch (stretch) | ≤ 10 us | 15.5 us, missed | slow, 0 C | 14 of 33 runs over 10 us | schematic |
-| linearity_model (stretch) | ≤ 1.5 C | not built yet | | | pending |
+| row | limit | worst | unit | where | range | status |
+|---|---|---|---|---|---|---|
+| conversion window: reset, ramp and comparator delay together, transistors, 0 to 100 C in 10 C steps | at most 20 | 15.82 | us | slow temp=0 | 4.2924 to 15.82 | met |
+| pulse sensitivity dT/dt at 100 C, transistors | at least 30 | 40.765 | ns/C | fast temp=100 |  | met |
+| largest error against the line through the corner's own 0 and 100 C points, 0 to 100 C in 10 C steps, extracted core | at most 3 | 1.3958 | C | fast | 0.41866 to 1.3958 | met |
+| comparator input offset after the start-up trim, fixed-seed mismatch samples, trim logic through d_cosim | at least -1, at most 1 | 0.43535 | mV | typical temp=27 sample 11 | -0.26587 to 0.43535 | met |
+| Iref 5 us after a 1 us supply ramp, against its final value; the start-up of the self-biased generator | at most 1 | 0.012916 | % | slow temp=0 | 3.9217e-05 to 0.012916 | met |
+| pulse change across 1.08 to 1.32 V at 27 C, as temperature at that corner's own sensitivity | at most 3 | 0.43402 | C | slow temp=27 | 0.16652 to 0.43402 | met |
+| analog supply current, mean over a conversion, from a transient | at most 20 | 7.1507 | uA | typical temp=27 |  | met |
+| whole circuit with its logic through d_cosim: supply ramp, start-up, trim, conversions; host count at 100 MHz against the pulse | at most 1 | 0.394 | counts | typical |  | met |
+| the same whole-circuit run at every corner | at most 1 | 0.875 | counts | slow | 0.394 to 0.875 | met |
+| phase margin of the current generator's loop gain (180 where its magnitude never reaches 0 dB) | at least 45 | 90.149 | deg | fast temp=100 | 90.149 to 91.298 | met |
+| the Python model's pulse against the transistors at 0, 50 and 100 C, parameters from block runs at the same corner | at most 1 |  | % |  |  | not measured |
+| self-checking bench of the logic around its model, and the reset test that fails on any unknown output | at most 0 |  |  |  |  | not measured |
+| the logic through the kit's stock OpenROAD flow: routing and antenna violations | at most 0 |  |  |  |  | not measured |
+| worst setup and hold slack at the slow corner, 5% derate, 100 MHz | at least 0 |  | ns |  |  | not measured |
+| worst setup and hold slack at the fast corner, 5% derate, 100 MHz | at least 0 |  | ns |  |  | not measured |
+| comparator input offset before the trim, same samples as the offset row | no limit | -1.839 | mV | typical temp=27 sample 1 | -2.9335 to 6.5723 | measured (stretch) |
+| conversion window, stretch goal | at most 10 | 15.82 | us | slow temp=0 | 4.2924 to 15.82 | missed on the schematic (stretch) |
+| linearity against the endpoint line, 0 to 100 C at every degree, on the model | at most 1.5 |  | C |  |  | not measured (stretch) |
+| comparator offset after the start-up trim, a few fixed-seed mismatch samples at each corner, trim logic through d_cosim | at least -1, at most 1 | 0.28578 | mV | typical sample 3 | -0.16835 to 0.28578 | met |
+| the comparator's local bias within 1% of its end value, counted from bgood's rise, real comparator as the core's load | at most 5.12 | 2.7622 | us | slow temp=0 | 1.2306 to 2.7622 | met |
+| vdda at which bgood rises on a slow supply ramp | at most 1.05 | 1.0371 | V | slow temp=0 | 0.88106 to 1.0371 | met |
+| bgood's rise on the way up less its fall on the way down | at least 15 | 28.058 | mV | slow temp=0 | 28.058 to 96.696 | met |
+| largest change of the comparator's threshold at codes 0, 16 and 31 between the vdda where bgood rises and 1.2 V | at most 0.3 | 0.2191 | mV | typical temp=0 | 0.0759 to 0.2191 | met |
+| comparator offset trimmed by the logic at 0 C and read at 100 C with that code, fixed-seed mismatch samples | at least -1, at most 1 | -0.5639 | mV | typical tread=100 ttrim=0 vread=1.2 vtrim=1.2 sample 3 | -0.5639 to 0.4533 | met |
+| comparator offset trimmed by the logic at 100 C and read at 0 C with that code, fixed-seed mismatch samples | at least -1, at most 1 | -0.69051 | mV | typical tread=0 ttrim=100 vread=1.2 vtrim=1.2 sample 22 | -0.69051 to 0.6209 | met |
+| comparator decision time at 0.2 mV overdrive from a saturated output, worse edge; a SAR bit lasts 2.56 us | at most 2 | 0.23641 | us | slow | 0.21527 to 0.23641 | met |
+| comparator delay at the slowest ramp, from the crossing of its static threshold to trip | at most 200 | 87.079 | ns | slow | 84.758 to 87.079 | met |
+| change of the comparator's delay over 1.08-1.32 V | at most 10 | 5.767 | ns | typical | 1.573 to 5.767 | met |
+| trim step at 1.08 V against its value at 1.32 V | at least 99, at most 101 | 99.252 | % | slow | 99.252 to 99.569 | met |
+| tail current at 1.08 V against its value at 1.32 V | at least 99, at most 101 | 99.328 | % | fast | 99.328 to 99.572 | met |
+| whole IP: each conversion's pulse against Cref*Vref/Iref + t_d from its own run (Vref where the ramp meets it, ramp slope, comparator delay) | at most 25 | 17.163 | ns | slow | 6.5138 to 17.163 | met |
+| whole IP: the first conversion after the trim against the next one, back to back | at most 5 | 2.7 | ns | slow | 1.23 to 2.7 | met |
+| whole IP: comparator delay from the ramp meeting Vref to trip, with the trimmed offset in it | at most 200 | 116.01 | ns | slow | 102.87 to 116.01 | met |
+| whole IP with mismatch: each conversion's pulse against its own expectation, after the start-up trim | at most 25 | 10.849 | ns | typical sample 1 | 9.7461 to 10.849 | met |
+| whole IP with mismatch: comparator delay in the IP, trimmed offset included | at most 200 | 111.97 | ns | typical sample 3 | 93.8 to 111.97 | met |
 
-The verdict of that run was SIGNOFF OPEN: every failed item stands in `signoff/pending`.
-In the system run at typical the logic raised ready 20.3 us after power-up and the host counted
-1005 clocks for a 10.06 us pulse. Noise figures are not given yet: they will be estimates from
-.noise (ngspice has no periodic noise analysis), made with the model.
+The drawn core alone (`signoff run signoff/core.toml`, same CI run): DRC zero errors, LVS match,
+and the start-up row on the extracted core at most 0.013% (slow, 0 C) over the three corners at 0,
+27 and 100 C. The crossings of the specification's ranges and the recorded supply sequences are in
+doc/crossings.md. Noise figures are not given yet: they will be estimates from .noise (ngspice has no
+periodic noise analysis), made with the model.
 
 ## Integration rules
 
@@ -135,21 +158,8 @@ copy). The model, the logic's bench, the flow and the datasheet are not built ye
 
 ## CI time
 
-CI's wall time and each bench's CPU time at the slow corner (DR-10: mean run ≤ 1.5 min, none over
-3 min). CPU is user plus system time of one `signoff sim signoff/notch.toml BENCH --corner slow`
-run on one ngspice thread, 2026-12-23, two benches at a time on this 8-core machine:
-
-| bench | runs in CI | CPU of one run at slow |
-|---|---|---|
-| convert | 34 | 19 s (0 C) |
-| sens | 1 | 26 s (100 C) |
-| linearity | 3 | 129 s (11 conversions) |
-| supply | 3 | 60 s (5 conversions) |
-| startup | 9 | 2 s (0 C) |
-| loop | 6 | 2 s (0 C) |
-| offset | 39 | 33 s a sample (0 C) |
-| system | 3 | 36 s |
-
-Mean over the benches 38 s; none over 3 min. CI's wall time: 349 s (5.8 min) for `.ci/run` on a
-clean clone of commit 4e5e342 with an empty HOME, 8 cores, 2026-12-23; an earlier run on the same
-benches and netlists took 397 s.
+`.ci/run` on a clean clone of commit dd72be3 with an empty HOME, 8 cores, 2026-12-24: 1099 s of
+wall time (18.3 min), with both configurations, their planted faults, the rule script's cases and
+the lint. The slowest benches are linearity (about 140 s of CPU a run at fast, eleven conversions)
+and supply (about 100 s a run); the recorded supply sequences take 50-90 s a run and stay out of
+CI (make records).
