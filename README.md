@@ -103,6 +103,9 @@ project's own.
 | whole IP with mismatch: each conversion's pulse against its own expectation, after the start-up trim | at most 25 | 10.849 | ns | typical sample 1 | 9.7461 to 10.849 | met |
 | whole IP with mismatch: comparator delay in the IP, trimmed offset included | at most 200 | 111.97 | ns | typical sample 3 | 93.8 to 111.97 | met |
 
+Rows shown as not measured (the model, the logic's bench, the flow's three rows) are not built yet
+and stand in `signoff/pending`; the verdict of the run was SIGNOFF OPEN.
+
 The drawn core alone (`signoff run signoff/core.toml`, same CI run): DRC zero errors, LVS match,
 and the start-up row on the extracted core at most 0.013% (slow, 0 C) over the three corners at 0,
 27 and 100 C. The crossings of the specification's ranges and the recorded supply sequences are in
