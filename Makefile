@@ -11,6 +11,7 @@ PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl lint generated demo test signoff pending clean crossings records layout plot rules offset-supply \
+        pytest logic flow model model-records datasheet plots \
         record-ramp record-ramp-early record-late record-dip record-dip-conv
 
 all: rtl
@@ -60,6 +61,11 @@ demo: rtl
 	grep -E '^(ready_us|trim_code|nconv|error_seen|pulse_us_1|count_1|pulse_us_2|count_2|count_error|pulse_error_ns|repeat_ns) =' \
 	  build/signoff/notch.sim.system/spec/system/typical/run.log
 	tail -n 3 build/demo.txt
+	echo "The typical corner's model bench (block runs and the model at every degree) gives the line"
+	echo "that turns the host's count into degrees:"
+	signoff sim signoff/notch.toml model --corner typical > build/demo_model.txt
+	python3 -m model.reading build/signoff/notch.sim.model/spec/model/typical/model_records.csv \
+	  build/signoff/notch.sim.system/spec/system/typical/run.log
 
 signoff: rtl layout
 	for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -68,7 +74,36 @@ pending:
 	echo "== signoff/pending: what is not met or not built yet"
 	cat signoff/pending
 
-test: rtl lint generated rules signoff pending
+# The model's tests and the logic bench's parser tests (pytest).
+pytest:
+	python3 -m pytest -q -p no:cacheprovider tests/test_model.py tb/test_logic_bench.py
+
+# The logic's bench around its timing model and the reset test, into build/logic (signoff runs the
+# same command as the bench logic).
+logic:
+	python3 tb/logic_bench.py build/logic
+
+# The logic through the kit's stock OpenROAD flow and OpenSTA at both corners, into build/flow/work.
+flow:
+	python3 flow/run.py
+
+# The model's records at every degree, the three corners, both cores and fixed mismatch seeds
+# (about 25 minutes on 8 cores): doc/model_records.md and build/records/model/summary.csv.
+model-records: rtl layout
+	python3 -m model.records --samples 4
+
+# The datasheet's plots and tables from the last `signoff run signoff/notch.toml` and the model's
+# records; RUN names them (commit, date, where they ran).
+RUN ?= $(shell git rev-parse --short HEAD) on $(shell date +%F)
+plots:
+	python3 doc/plots.py --signoff build/signoff/notch --records build/records/model --run "runs of commit $(RUN)"
+	python3 doc/tables.py --signoff build/signoff/notch --run "signoff run signoff/notch.toml of commit $(RUN)"
+
+# The model's bench at the typical corner (block runs, the model, the transistor runs).
+model:
+	signoff sim signoff/notch.toml model --corner typical
+
+test: rtl lint generated rules pytest signoff pending
 
 # Crossings of the specification's ranges (tests/cases/crossings.toml), each block's shortest bench
 # once a corner at the corner's own temperature (offset: two fixed-seed samples). Recorded in doc/crossings.md.

@@ -37,6 +37,8 @@ vpc pcd 0 0.4
 .save i(vpu) i(vpc) v(bgood)
 .control
 tran 20n 40u
+* Iref's start for the datasheet's plot, in this run's folder
+wrdata startup_iref.txt i(vpu) v(bgood)
 meas tran i5 find i(vpu) at=6u
 meas tran i40 find i(vpu) at=40u
 meas tran ic40 find i(vpc) at=40u

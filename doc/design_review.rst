@@ -40,7 +40,8 @@ First review (DR-1 to DR-10)
        trip reads low for two clocks, requires the pulse to rise within 4 clocks, drops run on a
        2048-clock watchdog with an error flag.
      - system bench with conv held high from power-up (rows function_typ, function); the logic's
-       own bench cases are not built yet (pending).
+       bench (row logic): cases conv_held_from_reset, conv_held_first_pulse, trip_high_at_start,
+       trip_never_rising, trip_stuck_high_arm and missed_pulse_rise.
    * - DR-3
      - A self-biased tail makes the trim step and the delay follow the supply (about 2x over
        1.08-1.32 V): a part trimmed at low supply keeps several mV at high supply.
@@ -76,8 +77,9 @@ First review (DR-1 to DR-10)
      - moderate
      - bgood from the core (a copy of Iref against a small sink); the logic waits for it, and
        losing it clears ready and re-trims. Port rule (R2-1): rst_n low until vdda reaches 1.08 V.
-     - system bench at every corner; the recorded runs with vdda 100 us after vddd and a dip after
-       ready are not built yet (pending).
+     - system bench at every corner; the recorded runs with vdda 100 us after vddd and with dips
+       after ready and during a conversion (make records, doc/crossings.md); the logic's bench
+       (row logic): cases bgood_after_vdda and bgood_lost_*.
    * - DR-8
      - At the row's 45 degrees of phase margin the generator settles too slowly for 1% in 5 us.
      - moderate
@@ -115,7 +117,9 @@ Second reading of the plan (R2-1 to R2-4)
      - Port rule, stated in the README's integration notes: rst_n stays low until vdda has reached
        1.08 V, also after a dip (the SoC's power-on reset of the analog supply). bgood does not
        detect the level in this cut.
-     - the system run with a 1 ms vdda ramp and trim is not built yet (pending).
+     - the recorded system runs with a 1 ms vdda ramp, rst_n released at 1.08 V and at 2 us, at
+       the three corners (make records, doc/crossings.md); bgood now includes the supply level
+       (rows level_on, level_hysteresis, level_trim).
    * - R2-2
      - The function rows compare the host count with the pulse only: a failed trim, no pulse at
        all (0 against 0) or an error flag would still pass.
@@ -181,13 +185,13 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
      - system.count_error compared the host count with the same pulse, so any width passed.
      - serious
      - The system bench holds each conversion's pulse against Cref·Vref/Iref + t_d from its own run (Vref where the ramp meets it, the ramp's slope with Cref from the calibration cap, the delay from the ramp meeting Vref to trip), compares the first conversion after the trim with the next, and bounds the delay. Limits from the budgets: 25 ns, 5 ns and 200 ns.
-     - own rows pulse_expected, pulse_repeat and pulse_delay at every corner, system_mismatch and system_mismatch_delay over three fixed seeds a corner; planted fault discharge_switch_long (upper reset device written with l=13u) fails pulse_repeat at every corner. The check found the ramp's starting step of 0.5-1.7 mV, mended in the core (the idle charging current goes to vss).
+     - own rows pulse_expected, pulse_repeat and pulse_delay at every corner, system_mismatch and system_mismatch_delay over three fixed seeds a corner; planted fault discharge_switch_long (upper reset device drawn and netlisted with l=13u; the fault's build redraws the core) fails pulse_repeat on the extracted core (3.1 us at typical). The check found the ramp's starting step of 0.5-1.7 mV, mended in the core (the idle charging current goes to vss).
    * - R3-4
      - Bias lost during a conversion cut the pulse with error unchanged; with conv held high error
        was cleared one conversion later.
      - serious
      - error describes the last conversion: set when it is cut by bias loss, a missed rise or the watchdog, kept until the next conversion ends normally, never cleared when conv is accepted.
-     - recorded runs with a dip to 0.5 V after ready and during a conversion at the three corners (doc/crossings.md); the logic's own bench is not built yet (pending).
+     - recorded runs with a dip to 0.5 V after ready and during a conversion at the three corners (doc/crossings.md); the logic's bench (row logic): cases bgood_lost_converting, bgood_lost_arming, bgood_lost_keeps_error, error_kept_until_good_end, and the planted fault bias_loss_clears_error (error cleared on bias loss) fails that row.
    * - R3-5
      - The trim step was (I_cell/I_tail)·2nφt, proportional to absolute temperature, while the
        offset it cancels is flat: a sample trimmed at 27 C read -1.10 mV at 100 C.
@@ -285,4 +289,5 @@ reviewer worked the cases by hand and with small op, dc and transient runs of th
      - The error flag had no defined reset value: a conversion cut by rst_n could read as good.
      - minor
      - error resets to 0 with rst_n; the README states that a conversion cut by rst_n has no valid status.
-     - README's integration rules; the logic's own bench is not built yet (pending).
+     - README's integration rules; the logic's bench (row logic): rst_n asserted in every state
+       (cases rst_in_*, rst_with_error) and the reset test, which fails on any unknown output.

@@ -1,0 +1,202 @@
+"""The model's command bench: block runs at one corner, the model at every degree, and its
+agreement with the whole IP's conversion on transistors at 0, 50 and 100 C.
+
+Run by signoff at each corner (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR). Every run it needs is
+made here; nothing is read from another bench or kept between runs.
+"""
+
+import concurrent.futures as cf
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import blocks
+from . import equations as eq
+from . import spice
+
+CORE_TEMPS = (0, 25, 50, 75, 100)   # Vref, I(V), C(V), current and Vref noise
+COMP_TEMPS = (0, 50, 100)           # comparator delay, start delay, noise; transistor runs
+LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+F_LO = 1.0                          # lowest noise frequency counted, Hz
+WORKERS = 3
+
+
+def _env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise spice.RunError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def core_run(folder, header, netlist, temp):
+    spice.run(folder, "core.sp", header, netlist, temp=temp)
+    v_iv, i_iv, _, vref_iv = blocks.table(folder / "iv.txt", columns=4)
+    t, v_cv, _, i_cv = blocks.table(folder / "cv.txt", columns=4)
+    f_i, n_i = blocks.table(folder / "inoise.txt")
+    f_v, n_v = blocks.table(folder / "vnoise.txt")
+    return {
+        "vref": float(np.interp(0.3, v_iv, vref_iv)),   # with the ramp at 0.3 V
+        "c": node_capacitance(t, v_cv, i_cv, v_iv, i_iv),
+        "i": np.interp(LEVELS, v_iv, i_iv),
+        "i_noise": (f_i, n_i / 1e6),        # A/sqrt(Hz): nout carries 1 V per uA
+        "v_noise": (f_v, n_v),
+    }
+
+
+def node_capacitance(t, v, i_in, v_dc, i_dc):
+    """C(V) = (i_in + I(V)) / (dV/dt) on the driven ramp, averaged over 20 mV about each level:
+    the source's current charges the node together with the core's own net current I(V)."""
+    dvdt = np.gradient(v, t)
+    moving = dvdt > 0.5 * dvdt.max()
+    c = (i_in + np.interp(v, v_dc, i_dc)) / np.where(moving, dvdt, np.inf)
+    out = []
+    for level in LEVELS:
+        lo, hi = max(level - 0.01, 0.005), min(level + 0.01, LEVELS[-1] - 0.005)
+        sel = moving & (v >= lo) & (v <= hi)
+        if sel.sum() < 3:
+            raise blocks.BlockRunError(f"cv.txt: too few points of the driven ramp near {level} V")
+        out.append(float(c[sel].mean()))
+    return np.array(out)
+
+
+def noise_run(folder, header, netlist, temp):
+    log = spice.run(folder, "comp_noise.sp", header, netlist, temp=temp)
+    f = blocks.figures(log, ["vth_v", "c_in_f", "a0", "f3db_hz", "vn_out_v"],
+                       f"{folder}/comp_noise.log")
+    return {"c_in": f["c_in_f"], "f_bw": f["f3db_hz"], "v_comp": f["vn_out_v"] / f["a0"],
+            "vth": f["vth_v"]}
+
+
+def delay_run(folder, header, netlist, temp, i_ramp, c_bench, t_ramp):
+    log = spice.run(folder, "comp_delay.sp", header, netlist, temp=temp, i_ramp=f"{i_ramp:.6e}",
+                    c_bench=f"{c_bench:.6e}", t_end=f"{12.1e-6 + 1.3 * t_ramp + 1e-6:.4e}")
+    f = blocks.figures(log, ["t_d_s", "t_on_s", "vref_x_v"], f"{folder}/comp_delay.log")
+    return {"t_d": f["t_d_s"], "t_on": f["t_on_s"], "vref_x": f["vref_x_v"]}
+
+
+def conv_run(folder, header, netlist, temp):
+    log = spice.run(folder, "conv.sp", header, netlist, temp=temp, root=spice.ROOT, t_end="36e-6")
+    return blocks.figures(log, ["pulse_s"], f"{folder}/conv.log")["pulse_s"]
+
+
+def res_run(folder, header, netlist, temp):
+    log = spice.run(folder, "res_noise.sp", header, netlist, temp=temp)
+    return blocks.figures(log, ["rppd_core_ratio", "rppd_comp_ratio", "rhigh_comp_ratio"],
+                          f"{folder}/res_noise.log")
+
+
+def block_runs(work, header, netlist, corner_temp, transistors=True):
+    """Every block run at this corner, three at a time; then the delay runs, which take the
+    measured current and capacitance at their temperature."""
+    with cf.ThreadPoolExecutor(WORKERS) as pool:
+        core = {t: pool.submit(core_run, work / f"core_{t}", header, netlist, t) for t in CORE_TEMPS}
+        noise = {t: pool.submit(noise_run, work / f"noise_{t}", header, netlist, t) for t in COMP_TEMPS}
+        res = pool.submit(res_run, work / "res", header, netlist, corner_temp)
+        conv = {}
+        if transistors:
+            conv = {t: pool.submit(conv_run, work / f"conv_{t}", header, netlist, t) for t in COMP_TEMPS}
+        core = {t: f.result() for t, f in core.items()}
+        noise = {t: f.result() for t, f in noise.items()}
+        delay = {}
+        for t in COMP_TEMPS:
+            k = core[t]
+            c_at = float(np.interp(k["vref"], LEVELS, k["c"]))
+            i_at = float(np.interp(k["vref"], LEVELS, k["i"]))
+            delay[t] = pool.submit(delay_run, work / f"delay_{t}", header, netlist, t, i_at,
+                                   c_at - noise[t]["c_in"], c_at * k["vref"] / i_at)
+        delay = {t: f.result() for t, f in delay.items()}
+        conv = {t: f.result() for t, f in conv.items()}
+        res = res.result()
+    return core, noise, delay, conv, res
+
+
+class Model:
+    """dt(T) and sigma_dt(T) at every degree from the block runs' fits."""
+
+    def __init__(self, core, noise, delay):
+        tc = sorted(core)
+        td = sorted(delay)
+        self.vref = eq.fit(tc, [core[t]["vref"] for t in tc])
+        self.c = [eq.fit(tc, [core[t]["c"][k] for t in tc]) for k in range(len(LEVELS))]
+        self.i = [eq.fit(tc, [core[t]["i"][k] for t in tc]) for k in range(len(LEVELS))]
+        self.kick = eq.fit(td, [delay[t]["vref_x"] - core[t]["vref"] for t in td])
+        self.t_d = eq.fit(td, [delay[t]["t_d"] for t in td])
+        self.t_on = eq.fit(td, [delay[t]["t_on"] for t in td])
+        self.v_comp = eq.fit(td, [noise[t]["v_comp"] for t in td])
+        self.f_bw = eq.fit(td, [noise[t]["f_bw"] for t in td])
+        self._core = core
+
+    def vref_at_crossing(self, temp):
+        """Vref where the ramp meets it: Vref plus the comparator's kickback onto it."""
+        return self.vref(temp) + self.kick(temp)
+
+    def ramp(self, temp):
+        c = [p(temp) for p in self.c]
+        i = [p(temp) for p in self.i]
+        return eq.ramp_time(self.vref_at_crossing(temp), LEVELS, c, i), c, i
+
+    def dt(self, temp):
+        t_ramp, _, _ = self.ramp(temp)
+        return eq.conversion_time(self.t_on(temp), t_ramp, self.t_d(temp))
+
+    def sigma(self, temp):
+        t_ramp, c, i = self.ramp(temp)
+        v = self.vref_at_crossing(temp)
+        c_at = float(np.interp(v, LEVELS, c))
+        i_at = float(np.interp(v, LEVELS, i))
+        # the nearest core run's noise spectra
+        near = min(self._core, key=lambda t: abs(t - temp))
+        f_bw = self.f_bw(temp)
+        v_ref = eq.band_rms(*self._core[near]["v_noise"], F_LO, f_bw)
+        i_rel = eq.band_rms(*self._core[near]["i_noise"], F_LO, 1 / (2 * t_ramp)) / i_at
+        return eq.sigma_time(self.v_comp(temp), v_ref, i_rel, c_at, i_at, t_ramp)
+
+
+def records(model, temps=range(0, 101)):
+    """dt, sigma_dt and the endpoint-line error at every degree."""
+    temps = np.array(list(temps), float)
+    dt = np.array([model.dt(t) for t in temps])
+    sigma = np.array([model.sigma(t) for t in temps])
+    err = eq.endpoint_error(temps, dt)
+    return temps, dt, sigma, err
+
+
+def main():
+    header = pathlib.Path(_env("SIGNOFF_HEADER"))
+    netlist = pathlib.Path(_env("SIGNOFF_NETLIST"))
+    work = pathlib.Path(_env("SIGNOFF_DIR"))
+    corner_temp = float(_env("SIGNOFF_TEMP"))
+    core, noise, delay, conv, res = block_runs(work, header, netlist, corner_temp)
+    model = Model(core, noise, delay)
+    temps, dt, sigma, err = records(model)
+    slope = (dt[-1] - dt[0]) / (temps[-1] - temps[0])
+    with open(work / "model_records.csv", "w") as f:
+        f.write("temp_c,dt_us,sigma_ns,endpoint_error_c\n")
+        for row in zip(temps, dt * 1e6, sigma * 1e9, err):
+            f.write("%g,%.6f,%.4f,%.4f\n" % row)
+
+    print("note: the noise is an estimate from .noise (ngspice has no periodic noise analysis and "
+          "its devices are silent in transient), integrated from 1 Hz")
+    for t in COMP_TEMPS:
+        print(f"dt_model_us_{t} = {model.dt(t) * 1e6:.5f}")
+        print(f"dt_transistors_us_{t} = {conv[t] * 1e6:.5f}")
+        print(f"t_d_ns_{t} = {delay[t]['t_d'] * 1e9:.3f}")
+        print(f"vn_comp_uv_{t} = {noise[t]['v_comp'] * 1e6:.2f}")
+    print(f"sigma_dt_ns = {sigma.max() * 1e9:.3f}")
+    print(f"sigma_c = {abs(sigma.max() / slope):.4f}")
+    print(f"sens_ns_per_c = {abs(slope) * 1e9:.3f}")
+    print(f"resolution_c = {abs(10e-9 / slope):.4f}")
+    for k in ("rppd_core_ratio", "rppd_comp_ratio", "rhigh_comp_ratio"):
+        print(f"{k} = {res[k]:.4f}")
+    print(f"linearity_c = {np.abs(err).max():.4f}")
+    print(f"error_pct = {eq.relative_error_pct([model.dt(t) for t in COMP_TEMPS], [conv[t] for t in COMP_TEMPS]):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.RunError, blocks.BlockRunError, ValueError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,68 @@
+model block run: the comparator's input-referred noise at its threshold, from .noise
+* inp = Vref + vx; the threshold at code 16 from a DC sweep, then .noise to the first stage's output
+* and its low-frequency gain, so that v_n = sqrt(output noise integrated) / gain; and the
+* comparator's input capacitance there, which the delay run leaves out of its ramp cap.
+vdd vdda 0 {vdd}
+vvd vddd 0 {vddd}
+vlo lo 0 0
+vhi hi 0 {vddd}
+* Kit cells and blocks in the order of the whole IP's conversion bench (eight input buffers, the
+* core, the comparator, the pulse block, three load inverters), so that a mismatch sample draws the
+* same devices here as there.
+xbrun run lo vddd 0 sg13g2_buf_1
+xbst start lo vddd 0 sg13g2_buf_1
+xbcal cal lo vddd 0 sg13g2_buf_1
+xbt0 trim0 lo vddd 0 sg13g2_buf_1
+xbt1 trim1 lo vddd 0 sg13g2_buf_1
+xbt2 trim2 lo vddd 0 sg13g2_buf_1
+xbt3 trim3 lo vddd 0 sg13g2_buf_1
+xbt4 trim4 hi vddd 0 sg13g2_buf_1
+xcore vdda 0 ren ramp vref ibp ibc bgood notch_core
+xcomp vdda 0 inp vref cal trim0 trim1 trim2 trim3 trim4 ibp ibc trip notch_comp
+xpulse vddd 0 start run trip pulse ren_p notch_pulse
+xw 0 inp vref ibp ibc ren trip bgood cal trim0 trim1 trim2 trim3 trim4 start run notch_wires
+xlp pulse_l pulse vddd 0 sg13g2_inv_1
+xlt trip_l trip vddd 0 sg13g2_inv_1
+xlb bgood_l bgood vddd 0 sg13g2_inv_1
+cwp pulse 0 20f
+cwt trip 0 20f
+cwb bgood 0 20f
+cwe ren_p 0 8f
+vren ren 0 0
+vx xs 0 dc -0.03 ac 1
+einp inps xs vref 0 1
+rin inps inp 1k
+.options method=gear reltol=1e-4 rshunt=1e12
+* the generator's live state as the operating point's first guess (its dead state is a solution too)
+.nodeset v(xcore.vg4)=0.15 v(xcore.vcn)=0.6 v(xcore.vbp)=0.7 v(xcore.bgn)=1
+.control
+option temp=@temp@
+op
+let half = v(vdda)/2
+set half = "$&half"
+dc vx -0.03 0.03 0.2m
+meas dc vx1 when v(trip)=$half cross=1
+let lo = vx1 - 0.4m
+let hi = vx1 + 0.4m
+dc vx $&lo $&hi 4u
+meas dc vth when v(trip)=$half cross=1
+echo "vth_v = $&vth"
+* 2 mV below the threshold: the first stage is still linear there (its gain is about 20), while the
+* inverters after it rest at a rail, where the operating point is found at every corner
+let vq = vth - 2m
+alter vx dc = $&vq
+ac lin 1 10k 10k
+let cin = imag((v(inps) - v(inp))/1k)/(2*pi*10e3)
+echo "c_in_f = $&cin"
+ac dec 10 1 1e9
+let g = abs(v(xcomp.o1))
+let a0 = g[0]
+meas ac f3db when g=$&a0/sqrt(2) fall=1
+echo "a0 = $&a0"
+echo "f3db_hz = $&f3db"
+noise v(xcomp.o1) vx dec 10 1 1e9
+print onoise_total
+let vn_out = onoise_total
+echo "vn_out_v = $&vn_out"
+.endc
+.end

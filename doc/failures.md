@@ -181,3 +181,41 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - Kit nor3_1 pins B and C are 0.48 um apart: two stacked Via1/Via2 pads with Metal3 risers break
   M2/M3 spacing (0.19 < 0.21). Fix: the cut alone on the pin's Metal1 and 0.2 um Metal2 paths
   leaving the cell (C to the right, B down and right) to risers beyond the cell.
+
+## The model
+
+- First agreement 0.7-0.8% off at typical, 27 C (model 10.18 µs, transistors 10.27 µs). Two causes.
+  Vref where the ramp meets it was 1.9 mV above its DC value (the comparator's kickback into Cv as
+  its pair swings), 54 ns of ramp. And the delay run drove the comparator's input from a stiff
+  source with trip loaded by one inverter, where the IP has Cref and the synchroniser's inverter
+  with 20 fF of wire: 96 ns against 113 ns. Fix: the delay run charges a capacitor of the measured
+  node capacitance (less the comparator's own input) with the measured net current, carries the
+  IP's loads on trip and bgood, and reports Vref at the crossing; agreement 0.03% (typical),
+  0.35% (slow), 0.07% (fast).
+- The delay run's operating point failed at typical, 50 C ("timestep too small" in the transient's
+  op, gmin and source stepping both failed) with the supply held at its value. Fix: the supply
+  ramps from 0 V as in the whole IP's benches, and the conversion starts at 12.1 µs.
+- The delay run's input floated to 0.51 V at the operating point (a capacitor with only 1 TΩ to
+  ground), so trip was high, the flip-flop never set and no measure had a value. Fix: the bench
+  holds that capacitor at 0 V through a switch that opens at the start edge, as the core's Nsw does.
+- A measure's error was missed: ngspice printed "Error: indexing a scalar" after a "Reference value"
+  on the same line, and the run checker only looked at line starts. Fix: any "error:" in a line, and
+  "aborted" or "not available", fails the run.
+
+## The logic's bench and flow
+
+- The reset test flagged every clock as unknown while the outputs held no x or z: in Icarus 13,
+  `$isunknown` of a concatenation of variables returns 1 even when every bit is known. Fix: the
+  outputs are gathered on a net vector; a case checks that the expression does see x before reset.
+- Edge times read one step late in the bench (the watchdog case printed run high for -1867 clocks):
+  a wait on a level woke at the same time step as the always block that stores the edge's time, and
+  ran first. Fix: the wait adds 1 ps after the condition is met.
+- Case details claimed a result: on the planted fault a failing case still printed "error kept over
+  the re-trim". Fix: each detail prints the levels it saw, never the expected result.
+- The first per-corner OpenSTA session warned of 4 input ports without an input delay and 3
+  unconstrained endpoints (the first synchroniser stages), although the asynchronous inputs had a
+  max-delay exception: such an exception from a port with no input delay leaves the port unclocked.
+  Fix: rst_n, trip, pulse and bgood take a 0 ns input delay as a start point only; the max delay
+  and the false hold path still govern them, and flow/run.py fails if check_setup is not clean.
+- The stock flow places fill cells after detailed routing, so the route's DRC count was of a layout
+  without its fill. Fix: flow/pre_drt.tcl places the fill (no decaps) before detailed routing.
