@@ -29,7 +29,9 @@ cwt trip 0 20f
 cwb bgood 0 20f
 cwe ren_p 0 8f
 vren ren 0 0
-vx xs 0 dc -0.03 ac 1
+* vx starts 0.5 V down (inp below 0 V, the comparator at rest, as on an empty ramp): the only
+* operating point found at every corner and seed; the sweep reaches the threshold from there
+vx xs 0 dc -0.5 ac 1
 einp inps xs vref 0 1
 rin inps inp 1k
 .options method=gear reltol=1e-4 rshunt=1e12
@@ -40,7 +42,7 @@ option temp=@temp@
 op
 let half = v(vdda)/2
 set half = "$&half"
-dc vx -0.03 0.03 0.2m
+dc vx -0.5 0.03 0.5m
 meas dc vx1 when v(trip)=$half cross=1
 let lo = vx1 - 0.4m
 let hi = vx1 + 0.4m
