@@ -29,9 +29,10 @@ cwt trip 0 20f
 cwb bgood 0 20f
 cwe ren_p 0 8f
 vren ren 0 0
-* vx starts 0.5 V down (inp below 0 V, the comparator at rest, as on an empty ramp): the only
-* operating point found at every corner and seed; the sweep reaches the threshold from there
-vx xs 0 dc -0.5 ac 1
+* vx starts 0.2 V down (the comparator at rest, as on a ramp well below Vref, and inp still above
+* 0 V, where the cal switch would conduct): the operating point is found there at every corner and
+* seed tried
+vx xs 0 dc -0.2 ac 1 pwl(0 -0.2 1u -0.2 24u 0.03)
 einp inps xs vref 0 1
 rin inps inp 1k
 .options method=gear reltol=1e-4 rshunt=1e12
@@ -42,12 +43,12 @@ option temp=@temp@
 op
 let half = v(vdda)/2
 set half = "$&half"
-dc vx -0.5 0.03 0.5m
-meas dc vx1 when v(trip)=$half cross=1
-let lo = vx1 - 0.4m
-let hi = vx1 + 0.4m
-dc vx $&lo $&hi 4u
-meas dc vth when v(trip)=$half cross=1
+* the threshold from a slow transient ramp of vx (10 mV/us, so about 1 mV late for a 100 ns delay;
+* the noise is taken 2 mV below it): a DC sweep through the comparator's switching point was not
+* solved at every corner and seed
+tran 10n 24u
+meas tran t_x when v(trip)=$half cross=1
+let vth = -0.2 + (t_x - 1u)*10e3
 echo "vth_v = $&vth"
 * 2 mV below the threshold: the first stage is still linear there (its gain is about 20), while the
 * inverters after it rest at a rail, where the operating point is found at every corner

@@ -219,3 +219,11 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   and the false hold path still govern them, and flow/run.py fails if check_setup is not clean.
 - The stock flow places fill cells after detailed routing, so the route's DRC count was of a layout
   without its fill. Fix: flow/pre_drt.tcl places the fill (no decaps) before detailed routing.
+- The comparator's noise run did not find its threshold at every corner and seed: the operating
+  point with the input 30 mV below Vref failed at slow in some seeds; a start 0.5 V below Vref put
+  inp below 0 V, where the cal switch conducts and trip read high; a DC sweep from 0.2 V below
+  failed at the switching point with the Rx fault at slow, 0 C, and a second, finer sweep from a
+  fresh operating point beside the threshold landed on the comparator's other state. Fix: the run
+  starts 0.2 V below Vref and takes the threshold from a 10 mV/µs transient ramp (about 1 mV late),
+  then solves the noise's operating point 2 mV below it; the seeds and the fault case that had
+  failed all give a value.
