@@ -90,7 +90,7 @@ flow:
 # The model's records at every degree, the three corners, both cores and fixed mismatch seeds
 # (about 25 minutes on 8 cores): doc/model_records.md and build/records/model/summary.csv.
 model-records: rtl layout
-	python3 -m model.records --samples 4
+	python3 -m model.records --samples 3
 
 # The datasheet's plots and tables from the last `signoff run signoff/notch.toml` and the model's
 # records; RUN names them (commit, date, where they ran).
