@@ -266,9 +266,11 @@ characteristics table. What is not met, or not done, in plain words:
   sign-off runs recorded here, but it can. The suggested mend (the comparator's ramp switches
   gated from a restored node) is not done.
 - **Some mismatch seeds are missing from the model's records**: the comparator's noise run found no
-  threshold crossing for the three typical-corner seeds with the extracted core, and no operating
-  point for one slow-corner seed with the schematic core (doc/model_records.md lists the runs);
-  those seeds are not in the calibration figure. The nominal runs at the three corners, which CI
-  makes, all give values.
+  threshold crossing for the three typical-corner seeds with the extracted core and for the
+  typical corner's nominal run with the schematic core, and no operating point for one slow-corner
+  seed with the schematic core (doc/model_records.md lists the runs); those runs are not in the
+  calibration figure, whose schematic panels therefore have no thick typical line and no typical
+  label. The nominal runs on the extracted core at the three corners, which CI makes, all give
+  values.
 - **The logic's layout from the flow** is judged by the router's own DRC count and OpenSTA; the
   kit's full DRC and LVS are not run on it, and it is not merged with the analog blocks.

@@ -228,6 +228,7 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   then solves the noise's operating point 2 mV below it; the seeds and the fault case that had
   failed all give a value.
 - Still open: in `make model-records` at commit 041904f the noise run's transient ramp found no
-  trip crossing for the three typical-corner seeds with the extracted core, and the noise's
+  trip crossing for the three typical-corner seeds with the extracted core and for the typical
+  nominal run with the schematic core, and the noise's
   operating point failed for one slow-corner seed with the schematic core; those runs are listed
   as failed in doc/model_records.md. Not mended yet.
