@@ -10,7 +10,7 @@ GDS      := build/gds/notch_core.gds
 PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint generated demo test signoff pending clean crossings records layout plot rules offset-supply \
+.PHONY: all rtl lint generated demo test signoff pending clean crossings records layout plot rules offset-supply pulse-cref \
         pytest logic flow model model-records datasheet plots \
         record-ramp record-ramp-early record-late record-dip record-dip-conv
 
@@ -167,4 +167,22 @@ offset-supply: rtl
 	    --at ttrim=27 --at tread=27 --at vtrim=$$1 --at vread=$$2 --out build/offset_supply_$$1_$$2 \
 	    > build/offset_supply_$$1_$$2.txt 2>&1 || echo "signoff sim stopped: see build/offset_supply_$$1_$$2.txt"
 	  echo "trimmed at $$1 V, read at $$2 V: $$(grep -o 'after_mv=[^)]*)' build/offset_supply_$$1_$$2.txt)"
+	done
+
+# The whole-IP pulse rows against a Cref 20% larger in the core's schematic alone (a copy of the
+# tree under build/cref, not a fault): the pulse grows by about 20% while pulse_error_ns, which
+# compares the pulse with the ramp's own crossing time, stays within its limit. Recorded in
+# doc/crossings.md.
+CREF := build/cref
+pulse-cref: rtl
+	rm -rf $(CREF) && mkdir -p $(CREF)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(CREF)/tree
+	cp -r build/rtl $(CREF)/tree/build/ 2>/dev/null || { mkdir -p $(CREF)/tree/build && cp -r build/rtl $(CREF)/tree/build/; }
+	sed -i 's/^XCr  ramp vss cap_cmim w=54.2u l=54.2u/XCr  ramp vss cap_cmim w=59.37u l=59.37u/' $(CREF)/tree/netlist/notch_core.sp
+	grep -q 'w=59.37u l=59.37u' $(CREF)/tree/netlist/notch_core.sp
+	signoff sim signoff/notch.toml system --corner typical --schematic --out $(CREF)/nominal > $(CREF)/nominal.txt 2>&1 || true
+	(cd $(CREF)/tree && signoff sim signoff/notch.toml system --corner typical --schematic --out ../large > ../large.txt 2>&1) || true
+	for v in nominal large; do
+	  echo "== Cref $$v (schematic core, typical)"
+	  grep -H -E '^(pulse_us_1|pulse_us_2|vref_mv_1|iref_na_1|delay_ns_1|pulse_error_ns|repeat_ns|count_error) =' $(CREF)/$$v/spec/system/typical/run.log || echo "$$v: no figures, see $(CREF)/$$v.txt"
 	done

@@ -38,11 +38,19 @@ xpu2 pum2 xc2.vbp vdda2 vdda2 sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2
 xpuc2 pud2 xc2.vbpc pum2 vdda2 sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 epu2 pud2 0 vref2 0 1
 .options method=gear reltol=1e-4
-.save v(ramp) v(vref) v(ramp_en) v(vdda) i(vpu) i(epu2) i(eramp) i(vic)
+.save v(ramp) v(vref) v(ramp_en) v(vdda) v(xc.vbp) i(vpu) i(epu2) i(eramp) i(vic)
 .control
 * vectors live in their analysis' plot: each result is kept in a variable (set) at once
 * ---- at the corner's own temperature ----
 op
+* the probes hang on the core's inner nets vbp and vbpc: where the netlist has no such nets (a
+* changed or faulted layout) they float, so no figure without a live unit current and vbp where
+* a unit copy can sit
+let vsg_probe = v(vdda) - v(xc.vbp)
+if (vpu#branch lt 10e-9) | (vsg_probe lt 0.15) | (vsg_probe gt 0.9)
+  echo "probe: xc.vbp missing or at a level the core cannot reach (VSG $&vsg_probe V): no figures"
+  quit 1
+end
 let t1 = vpu#branch
 set iref = $&t1
 let t1 = v(vdda)

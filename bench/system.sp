@@ -10,7 +10,8 @@ vconv conv_a 0 1
 
 xdut vdda vddd 0 start run cal trim0 trim1 trim2 trim3 trim4 pulse trip bgood notch_analog
 
-* calibration cap of Cref's drawn size, charged by a known 100 nA from 1 us to 2 us
+* calibration cap of Cref's drawn size, charged by a known 100 nA from 1 us to 2 us: iref_na is the
+* charging current into the drawn Cref alone (information; the ramp node also has its wires)
 .param cref_w = 54.2u cref_l = 54.2u
 xccal ccal 0 cap_cmim w={cref_w} l={cref_l}
 ical 0 ccal pwl(0 0 1u 0 1.001u 100n 2u 100n 2.001u 0)
@@ -105,9 +106,12 @@ if ready_seen & (error_seen eq 0) & (nconv ge 2)
     meas tran ramp_f$k find v(xdut.ramp) at=$&t_f
     let change_pct = ((ramp_f$k - ramp_e$k) - (ramp_d$k - ramp_c$k))/(0.2*width*slope)*100
     let start_mv = (ramp_a$k - slope*0.2*width)*1e3
+    * expected: the ramp's own crossing time (Vref over the mid-ramp slope, from the pulse's start)
+    * plus the comparator delay. Cref and Iref cancel here, so this checks the ramp's start, its
+    * straightness and the pulse block's edges, not their values.
     let iref = ccal_f*slope
     let delay = t_trip$k - t_cross$k
-    let expected = ccal_f*vref$k/iref + delay
+    let expected = vref$k/slope + delay
     let err_ns = (width - expected)*1e9
     if abs(err_ns) gt worst
       let worst = abs(err_ns)

@@ -23,6 +23,7 @@ SOURCES = {
     "route": "OpenROAD flow (ihp-sg13g2 stock flow)",
     "slack_slow": "OpenSTA on the routed logic, slow Liberty, 5% derate",
     "slack_fast": "OpenSTA on the routed logic, fast Liberty, 5% derate",
+    "stability": "transistors: schematic core (an opened copy of its netlist, not the extraction); comparator and wires schematic",
 }
 TRANSISTORS = "transistors: extracted core; comparator, pulse block and wires schematic"
 

@@ -1,7 +1,3 @@
-* notch_pulse: the pulse flip-flop of Notch-Thermo, kit standard cells on vddd only.
-* start (one clock from the logic) sets Q; the comparator's trip or run = 0 resets it.
-*   D = 1, CLK = start, RESET_B = run AND NOT trip, ramp_en = Q, pulse = Q buffered.
-* start and run are vddd-level; trip is vdda-level (vdda and vddd each 1.08-1.32 V).
 .subckt notch_pulse vddd vss start run trip pulse ramp_en
 
 * D held at 1 through a tie cell, not a wire to vddd: the kit's way to tie an input, no gate

@@ -33,7 +33,7 @@ pair, so a trim step is a current times a kit resistance. What is not met is lis
        │  ibp, ibc (cascoded nMOS sinks, 4 Iref and Iref) ─────────────┼──► bias  trim steered into the
        │  bgood = Iref good · comparator headroom · vdda against I0    │          sources through Rs,
        │  charging copy ─► steering pair ─► ramp ─ Cref (cmim) ────────┼──► inp   cal switches, replica-
-       │                       └─► dump      └─ Nsw ◄─ vdda inv ◄ ramp_en       biased inverters ─► trip
+       │                       └─► vss idle  └─ Nsw ◄─ vdda inv ◄ ramp_en       biased inverters ─► trip
        │                                                                         │
  vddd ─┴─ notch_pulse (kit cells): DFF, D=1, CLK=start, reset = !run | trip ◄────┘ ─► pulse, ramp_en
           notch_ctrl (SystemVerilog): bias-good wait, settle, SAR trim, sequencer, watchdog

@@ -7,7 +7,8 @@ Time-domain temperature sensor IP for IHP SG13G2 image-sensor dies. It turns the
 
 that the host counts with its 100 MHz clock: about 54 ns (5.4 counts) per degree at the typical
 corner, 12 to 4 µs over the range. A self-cascode specific-current generator gives a CTAT Vref from
-the MOS threshold and a flat Iref; a cascoded pMOS copy of Iref charges a cap_cmim Cref; a trimmed
+the MOS threshold and an Iref that rises 4-10 % over 0 to 100 C (a PTAT share through a kit
+resistor, which cancels the bow of Vref); a cascoded pMOS copy of Iref charges a cap_cmim Cref; a trimmed
 comparator ends the pulse when the ramp meets Vref. SystemVerilog logic trims the comparator's offset
 at every power-up and sequences the conversions. Analog supply vdda and digital supply vddd: each
 1.08 to 1.32 V. No bandgap, no bipolar, no external reference.
@@ -30,7 +31,7 @@ ss/1.08 V/0 C with R and C high, fast ff/1.32 V/100 C with R and C low; a row gi
        │  ibp, ibc (cascoded nMOS sinks, 4 Iref and Iref) ─────────────┼──► bias  trim steered into the
        │  bgood = Iref good · comparator headroom · vdda against I0    │          sources through Rs,
        │  charging copy ─► steering pair ─► ramp ─ Cref (cmim) ────────┼──► inp   cal switches, replica-
-       │                       └─► dump      └─ Nsw ◄─ vdda inv ◄ ramp_en       biased inverters ─► trip
+       │                       └─► vss idle  └─ Nsw ◄─ vdda inv ◄ ramp_en       biased inverters ─► trip
        │                                                                         │
  vddd ─┴─ notch_pulse (kit cells): DFF, D=1, CLK=start, reset = !run | trip ◄────┘ ─► pulse, ramp_en
           notch_ctrl (SystemVerilog): bias-good wait, settle, SAR trim, sequencer, watchdog

@@ -26,8 +26,9 @@ and vbpc. A kit rppd resistor from Vx adds a PTAT share, so Iref rises 4-10% ove
 cancels the bow of Vref (first cut: Iref 154-181 nA, Vref 474 mV at slow 0 C to 168 mV at fast
 100 C). Vref is made on its own unit copy by two stacked weak-inversion nMOS diodes and held by a
 cap_cmim. The charging current is one cascoded unit copy, steered by an nMOS pair into the ramp
-(ramp_en high) or into a dump diode. Cref is one cap_cmim of 4.4 pF; Nsw (w = 0.3 µm, minimum L)
-empties it while ramp_en is low.
+(ramp_en high) or straight into vss while idle (a dump diode at mid-ramp, in the first cut, left
+a step at the ramp's start). Cref is one cap_cmim of 4.4 pF; Nsw (two minimum-L devices in series,
+w = 0.6 µm) empties it while ramp_en is low.
 
 **Start-up.** An always-on long pMOS feeds a small nMOS sink (I0, 100-200 nA, not from Iref). A
 unit copy of Iref pulls the node bgn up against a quarter of I0. While bgn is low, two small pMOS
