@@ -10,7 +10,7 @@ GDS      := build/gds/notch_core.gds
 PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint generated demo test signoff pending clean crossings records layout plot rules offset-supply pulse-cref \
+.PHONY: all rtl lint generated demo test signoff pending clean crossings records layout layout-parallel plot rules offset-supply pulse-cref \
         pytest logic flow model model-records datasheet plots \
         record-ramp record-ramp-early record-late record-dip record-dip-conv
 
@@ -40,6 +40,27 @@ plot: $(GDS)
 rules: $(GDS)
 	$(PYTHON_EXE) tests/rules_test.py
 	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+# Four builds of the core at once, each into its own folder: all must succeed and write equal GDS
+# files (signoff builds layout faults in parallel).
+PARALLEL := build/layout-parallel
+layout-parallel:
+	rm -rf $(PARALLEL)
+	pids=()
+	for i in 1 2 3 4; do
+	  mkdir -p $(PARALLEL)/$$i
+	  $(PYTHON_EXE) layout/notch_core.py $(PARALLEL)/$$i/notch_core.gds > $(PARALLEL)/$$i/build.log 2>&1 &
+	  pids+=($$!)
+	done
+	failed=0
+	for i in 1 2 3 4; do
+	  wait $${pids[$$((i - 1))]} || { echo "layout-parallel: build $$i failed, see $(PARALLEL)/$$i/build.log"; failed=1; }
+	done
+	[ $$failed = 0 ]
+	for i in 2 3 4; do
+	  cmp $(PARALLEL)/1/notch_core.gds $(PARALLEL)/$$i/notch_core.gds
+	done
+	echo "layout-parallel: four builds at once, all succeeded, four equal GDS files"
 
 # Verilator and Yosys (read_slang) must read the logic without complaint.
 lint: $(RTL)
@@ -103,7 +124,7 @@ plots:
 model:
 	signoff sim signoff/notch.toml model --corner typical
 
-test: rtl lint generated rules pytest signoff pending
+test: rtl lint generated rules layout-parallel pytest signoff pending
 
 # Crossings of the specification's ranges (tests/cases/crossings.toml), each block's shortest bench
 # once a corner at the corner's own temperature (offset: two fixed-seed samples). Recorded in doc/crossings.md.

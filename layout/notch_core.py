@@ -1,14 +1,24 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes and deletes fixed-name files in the temp folder on import, so two
+# builds sharing one folder break each other (FileNotFoundError): each build gets its own.
+TMP = tempfile.mkdtemp(prefix="notch_core_")
+atexit.register(shutil.rmtree, TMP, True)
+tempfile.tempdir = TMP
+os.environ["TMPDIR"] = TMP
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
 sys.path += [PDK + "/libs.tech/klayout/python",
              PDK + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build", "gds", "notch_core.gds")
+OUT = os.path.abspath(sys.argv[1]) if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "notch_core.gds")
 PORTS = "vdda vss ramp_en ramp vref ibp ibc bgood".split()
 # logic levels go last in each channel and among the spines, behind a supply where there is one
 # (bgood beside vbpc kicked vbpc by 90 mV as it rose)
@@ -396,7 +406,10 @@ def main():
     cell_row(x0, y + 2.5, "cells")
     spines()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    layout.write(OUT)
+    # no time stamps, so that two builds are byte-equal
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(OUT, options)
     print("wrote", OUT, top.dbbox())
 
 
