@@ -20,7 +20,7 @@ CORE_TEMPS = (0, 25, 50, 75, 100)   # Vref, I(V), C(V), current and Vref noise
 COMP_TEMPS = (0, 50, 100)           # comparator delay, start delay, noise; transistor runs
 LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
 F_LO = 1.0                          # lowest noise frequency counted, Hz
-WORKERS = 3
+WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))   # ngspice runs at a time
 
 
 def _env(name):
