@@ -198,12 +198,13 @@ CREF := build/cref
 pulse-cref: rtl
 	rm -rf $(CREF) && mkdir -p $(CREF)/tree
 	git ls-files -z | xargs -0 cp --parents -t $(CREF)/tree
-	cp -r build/rtl $(CREF)/tree/build/ 2>/dev/null || { mkdir -p $(CREF)/tree/build && cp -r build/rtl $(CREF)/tree/build/; }
+	mkdir -p $(CREF)/tree/build
+	cp -r build/rtl $(CREF)/tree/build/rtl
 	sed -i 's/^XCr  ramp vss cap_cmim w=54.2u l=54.2u/XCr  ramp vss cap_cmim w=59.37u l=59.37u/' $(CREF)/tree/netlist/notch_core.sp
 	grep -q 'w=59.37u l=59.37u' $(CREF)/tree/netlist/notch_core.sp
 	signoff sim signoff/notch.toml system --corner typical --schematic --out $(CREF)/nominal > $(CREF)/nominal.txt 2>&1 || true
 	(cd $(CREF)/tree && signoff sim signoff/notch.toml system --corner typical --schematic --out ../large > ../large.txt 2>&1) || true
 	for v in nominal large; do
 	  echo "== Cref $$v (schematic core, typical)"
-	  grep -H -E '^(pulse_us_1|pulse_us_2|vref_mv_1|iref_na_1|delay_ns_1|pulse_error_ns|repeat_ns|count_error) =' $(CREF)/$$v/spec/system/typical/run.log || echo "$$v: no figures, see $(CREF)/$$v.txt"
+	  grep -H -E '^(pulse_us_1|pulse_us_2|vref_mv_1|iref_na_1|delay_ns_1|pulse_error_ns|repeat_ns|count_error) =' $(CREF)/$$v/spec/system/typical/run.log || { echo "$$v: no figures, see $(CREF)/$$v.txt"; exit 1; }
 	done

@@ -185,7 +185,7 @@ crossings, with other fixed seeds and with a 1 ms supply ramp.
      - system.count_error compared the host count with the same pulse, so any width passed.
      - serious
      - The system bench holds each conversion's pulse against Cref·Vref/Iref + t_d from its own run (Vref where the ramp meets it, the ramp's slope with Cref from the calibration cap, the delay from the ramp meeting Vref to trip), compares the first conversion after the trim with the next, and bounds the delay. Limits from the budgets: 25 ns, 5 ns and 200 ns.
-     - own rows pulse_expected, pulse_repeat and pulse_delay at every corner, system_mismatch and system_mismatch_delay over three fixed seeds a corner; planted fault discharge_switch_long (upper reset device drawn and netlisted with l=13u; the fault's build redraws the core) fails pulse_repeat on the extracted core (3.1 us at typical). The check found the ramp's starting step of 0.5-1.7 mV, mended in the core (the idle charging current goes to vss).
+     - own rows pulse_crossing (named pulse_expected until R5-4), pulse_repeat and pulse_delay at every corner, system_mismatch and system_mismatch_delay over three fixed seeds a corner; planted fault discharge_switch_long (upper reset device drawn and netlisted with l=13u; the fault's build redraws the core) fails pulse_repeat on the extracted core (3.1 us at typical). The check found the ramp's starting step of 0.5-1.7 mV, mended in the core (the idle charging current goes to vss).
    * - R3-4
      - Bias lost during a conversion cut the pulse with error unchanged; with conv held high error
        was cleared one conversion later.

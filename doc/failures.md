@@ -181,6 +181,13 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - Kit nor3_1 pins B and C are 0.48 um apart: two stacked Via1/Via2 pads with Metal3 risers break
   M2/M3 spacing (0.19 < 0.21). Fix: the cut alone on the pin's Metal1 and 0.2 um Metal2 paths
   leaving the cell (C to the right, B down and right) to risers beyond the cell.
+- Two layout builds at once broke each other. Symptom: a clean clone's `signoff run` built the
+  two layout faults in parallel and one ended in FileNotFoundError on the kit's
+  via_stack_code_pre.py, so the faults item was an ERROR. Cause: the kit's PCell library writes and
+  deletes files of fixed names in the temp folder when it is imported. Fix: layout/notch_core.py
+  makes its own temp folder before the import and removes it at exit, writes GDS without time
+  stamps, and `make layout-parallel` (in make test) runs four builds at once into separate
+  folders and compares their GDS.
 
 ## The model
 
