@@ -1,11 +1,3 @@
-"""The datasheet's plots, from the runs' own figures: the model's records (make model-records) and a
-whole `signoff run signoff/notch.toml` (its spec/values.csv and the start-up bench's data).
-
-    python3 doc/plots.py --signoff build/signoff/notch --records build/records/model --run "TEXT"
-
-TEXT names the runs (commit and date); it is printed under each plot.
-"""
-
 import argparse
 import csv
 import pathlib
@@ -157,7 +149,7 @@ def plot_startup(signoff, run_text):
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description="The datasheet's plots from the model's records and one signoff run; --run names the runs under each plot.")
     ap.add_argument("--signoff", default="build/signoff/notch")
     ap.add_argument("--records", default="build/records/model")
     ap.add_argument("--run", required=True)

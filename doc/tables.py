@@ -1,11 +1,3 @@
-"""The result tables of the README and the datasheet, written from one `signoff run` of
-signoff/notch.toml (its spec/values.csv) between the markers in those files.
-
-    python3 doc/tables.py --signoff build/signoff/notch --run "TEXT"
-
-TEXT names the run (commit, date, where it ran); it is written above each table.
-"""
-
 import argparse
 import csv
 import pathlib
@@ -88,7 +80,7 @@ def replace(path, marker, text):
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description="The README's and datasheet's result tables from one signoff run, between their markers; --run names the run above each table.")
     ap.add_argument("--signoff", default="build/signoff/notch")
     ap.add_argument("--run", required=True)
     args = ap.parse_args()

@@ -1,10 +1,3 @@
-"""Latch-up tie distance and wide-metal spacing of an SG13G2 layout, measured with the klayout module.
-
-    $PYTHON_EXE layout/rules.py build/gds/notch_core.gds [TOP]
-
-Prints one line per rule with its count of violations and exits 1 on any violation, on a file that
-is missing or cannot be read, or on a layout with no Activ and no metal at all.
-"""
 import sys
 
 import klayout.db as db
