@@ -10,7 +10,7 @@ GDS      := build/gds/notch_core.gds
 PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl lint generated demo test signoff pending clean crossings records layout layout-parallel plot rules offset-supply pulse-cref \
+.PHONY: all rtl lint generated demo test signoff pending clean crossings records layout layout-parallel plot rules offset-supply pulse-cref stalls \
         pytest logic flow model model-records datasheet plots \
         record-ramp record-ramp-early record-late record-dip record-dip-conv
 
@@ -208,3 +208,10 @@ pulse-cref: rtl
 	  echo "== Cref $$v (schematic core, typical)"
 	  grep -H -E '^(pulse_us_1|pulse_us_2|vref_mv_1|iref_na_1|delay_ns_1|pulse_error_ns|repeat_ns|count_error) =' $(CREF)/$$v/spec/system/typical/run.log || { echo "$$v: no figures, see $(CREF)/$$v.txt"; exit 1; }
 	done
+
+# Solver stalls ('timestep too small') and runs that printed no figure, in the runs that are here:
+# the last signoff runs, the crossings, the recorded runs (the model's records included) and pulse-cref.
+STALL_DIRS ?= $(wildcard build/signoff/notch build/signoff/core $(CROSS) $(REC) $(CREF))
+stalls:
+	[ -n "$(STALL_DIRS)" ] || { echo "stalls: no runs under build/"; exit 1; }
+	python3 doc/stalls.py $(STALL_DIRS)

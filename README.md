@@ -185,7 +185,8 @@ that everything that failed stands in `signoff/pending`.
     make demo        the whole circuit at the typical corner: power-up, trim, conversions, and the
                      host's count read as a temperature through the typical corner's line from the model
     make test        builds and lints the logic, draws the core and checks it with layout/rules.py,
-                     runs the rule script's cases, checks generated files, runs the model's tests
+                     draws it four times at once into separate folders (all must succeed with
+                     equal GDS), runs the rule script's cases, checks generated files, runs the model's tests
                      (pytest), runs `signoff run` on each configuration in signoff/ (which runs the
                      model, the logic bench and the flow), prints signoff/pending (what CI runs: .ci/run)
     make model       the model's bench at the typical corner
@@ -194,7 +195,10 @@ that everything that failed stands in `signoff/pending`.
     make model-records  the model at every degree, three corners, both cores, fixed mismatch seeds,
                      with the one- and two-point calibration (doc/model_records.md)
     make plots       the datasheet's plots (doc/plot_*.png) from a signoff run and the model's records
-    make layout      build/gds/notch_core.gds and doc/notch_core_layout.png
+    make layout      build/gds/notch_core.gds (each build in a temp folder of its own)
+    make plot        doc/notch_core_layout.png from that GDS
+    make pulse-cref  the system bench on a copy with Cref 20 % larger in the schematic (doc/crossings.md)
+    make stalls      counts solver stalls and runs without figures in the runs under build/
     make crossings   each block's shortest bench at the crossings of the ranges (doc/crossings.md)
     make records     the recorded system runs: slow supply ramp, late vdda, dips (doc/crossings.md)
     make offset-supply  the 30 seeds trimmed at 1.08 V and read at 1.32 V, and the reverse
