@@ -3,10 +3,13 @@ Notch-Thermo convert: one conversion of the whole analog IP, start and trim code
 .param t_run = 12u t_start = 12.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
+* the transient's step (the halved step checks that no figure moves with it)
+.param tstep = 10n
+.csparam tstep_c = {tstep}
 
 .control
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref) v(ccal) i(vsa)
-tran 10n 36u
+tran $&tstep_c 36u
 meas tran t_st when v(start)=0.6 rise=1
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1

@@ -38,4 +38,7 @@ xccal ccal 0 cap_cmim w={cref_w} l={cref_l}
 ical 0 ccal pwl(0 0 {t_start} 0 {t_start+1n} 100n {t_start+1u} 100n {t_start+1u+1n} 0)
 rcal ccal 0 1e12
 
-.options method=gear reltol=1e-4
+* trtol=1 (ngspice's default is 7): the truncation-error control that sets the step where the
+* comparator switches; with the default the pulse moved by 5-8 ns when the 10 ns step was halved,
+* with trtol=1 by 0.1 ns, at no cost in run time
+.options method=gear reltol=1e-4 trtol=1

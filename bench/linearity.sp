@@ -3,12 +3,15 @@ Notch-Thermo linearity: conversions at 0 to 100 C in 10 C steps, error against t
 .param t_run = 7u t_start = 7.1u
 .include $ROOT/bench/convert_fixture.sp
 .csparam cref_n = {cref_n}
+* the transient's step (the halved step checks that no figure moves with it)
+.param tstep = 10n
+.csparam tstep_c = {tstep}
 
 .control
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref) v(ccal)
 foreach tc 0 10 20 30 40 50 60 70 80 90 100
   option temp=$tc
-  tran 10n 28u
+  tran $&tstep_c 28u
   meas tran t_st when v(start)=0.6 rise=1
   meas tran t_pr when v(pulse)=0.6 rise=1
   meas tran t_pf when v(pulse)=0.6 fall=1

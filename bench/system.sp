@@ -17,14 +17,19 @@ xccal ccal 0 cap_cmim w={cref_w} l={cref_l}
 ical 0 ccal pwl(0 0 1u 0 1.001u 100n 2u 100n 2.001u 0)
 rcal ccal 0 1e12
 
-.options method=gear reltol=1e-4
+* trtol=1 for crossing times that do not move with the step (as the conversion fixture); the
+* largest step tmax stays at the logic's 10 ns d_cosim delay (halved only to check the crossings)
+.options method=gear reltol=1e-4 trtol=1
+.param tmax = 10n
+.csparam tmax_c = {tmax}
 
 .control
 save v(pulse) v(ready) v(err) v(trip) v(vdda) v(vddd) v(xdut.ramp) v(xdut.vref) v(ccal)
 + v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
 + v(hc11) v(hc10) v(hc9) v(hc8) v(hc7) v(hc6) v(hc5) v(hc4)
 + v(hc3) v(hc2) v(hc1) v(hc0) v(nc3) v(nc2) v(nc1) v(nc0)
-tran 20n 62u 0 10n
+let tprint = 2*tmax_c
+tran $&tprint 62u 0 $&tmax_c
 let n = length(time) - 1
 
 * end-of-run read-outs
