@@ -42,11 +42,12 @@ cr inp 0 @c_bench@
 vrs rs 0 pwl(0 1 {t_start} 1 {t_start+1n} 0)
 srs inp 0 rs 0 swrs
 .model swrs sw vt=0.5 vh=0.1 ron=100 roff=1e13
-.options method=gear reltol=1e-4 rshunt=1e12
+* trtol=1 for crossing times that do not move with the step (as the conversion fixture)
+.options method=gear reltol=1e-4 rshunt=1e12 trtol=1
 .control
 option temp=@temp@
 save v(inp) v(vref) v(pulse) v(rampc) v(start)
-tran 5n @t_end@
+tran @t_step@ @t_end@
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
 let dv = v(inp) - v(vref)

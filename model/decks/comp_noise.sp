@@ -29,15 +29,19 @@ cwt trip 0 20f
 cwb bgood 0 20f
 cwe ren_p 0 8f
 vren ren 0 0
-* vx starts 0.2 V down (the comparator at rest, as on a ramp well below Vref, and inp still above
-* 0 V, where the cal switch would conduct): the operating point is found there at every corner and
-* seed tried
+* inp = Vref + vx, so that Vref's own noise reaches both inputs and stays out of the comparator's
+* figure (the model adds it apart). vx starts 0.2 V down: the comparator at rest, as on a ramp well
+* below Vref. The follower is held above 50 mV: an unbounded one closed a loop through the cal
+* switch, which conducts once inp is below 0 V, and at typical on the schematic the operating point
+* sat at vref = -0.95 V, where the threshold ramp never crossed. In operation inp is far above 50 mV.
 vx xs 0 dc -0.2 ac 1 pwl(0 -0.2 1u -0.2 24u 0.03)
-einp inps xs vref 0 1
+binp inps 0 v = max(v(vref) + v(xs), 0.05)
 rin inps inp 1k
-.options method=gear reltol=1e-4 rshunt=1e12
-* the generator's live state as the operating point's first guess (its dead state is a solution too)
-.nodeset v(xcore.vg4)=0.15 v(xcore.vcn)=0.6 v(xcore.vbp)=0.7 v(xcore.bgn)=1
+* trtol=1 for crossing times that do not move with the step (as the conversion fixture)
+.options method=gear reltol=1e-4 rshunt=1e12 trtol=1
+* No nodeset: the operating point finds the generator's live state from scratch (checked at the
+* three corners at 0 and 100 C, both cores), and a nodeset on an inner net breaks under a drawn
+* fault, where the extracted core keeps only its labelled nets.
 .control
 option temp=@temp@
 op
@@ -46,9 +50,11 @@ set half = "$&half"
 * the threshold from a slow transient ramp of vx (10 mV/us, so about 1 mV late for a 100 ns delay;
 * the noise is taken 2 mV below it): a DC sweep through the comparator's switching point was not
 * solved at every corner and seed
-tran 10n 24u
+tran @t_step@ 24u
 meas tran t_x when v(trip)=$half cross=1
-let vth = -0.2 + (t_x - 1u)*10e3
+meas tran inp_x find v(inp) at=$&t_x
+meas tran vref_x find v(vref) at=$&t_x
+let vth = inp_x - vref_x
 echo "vth_v = $&vth"
 * 2 mV below the threshold: the first stage is still linear there (its gain is about 20), while the
 * inverters after it rest at a rail, where the operating point is found at every corner
@@ -67,5 +73,8 @@ noise v(xcomp.o1) vx dec 10 1 1e9
 print onoise_total
 let vn_out = onoise_total
 echo "vn_out_v = $&vn_out"
+* the output spectrum, which the model integrates from each lower band edge
+setplot previous
+wrdata onoise.txt onoise_spectrum
 .endc
 .end

@@ -7,7 +7,7 @@ model transistor run: one conversion of the whole IP at one temperature, for the
 .control
 option temp=@temp@
 save v(start) v(pulse) v(xdut.ramp) v(xdut.vref)
-tran 10n @t_end@
+tran @t_step@ @t_end@
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
 meas tran vref_st find v(xdut.vref) at=t_pr

@@ -40,8 +40,9 @@ vsn lev ramp 0
 hn nout 0 vsn 1e6
 rn nout 0 1e9
 .options method=gear reltol=1e-4 rshunt=1e12
-* the generator's live state as the operating point's first guess (its dead state is a solution too)
-.nodeset v(xcore.vg4)=0.15 v(xcore.vcn)=0.6 v(xcore.vbp)=0.7 v(xcore.bgn)=1
+* No nodeset: the operating point finds the generator's live state from scratch (checked at the
+* three corners at 0 and 100 C, both cores), and a nodeset on an inner net breaks under a drawn
+* fault, where the extracted core keeps only its labelled nets.
 .control
 set num_threads=1
 option temp=@temp@
