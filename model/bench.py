@@ -1,10 +1,3 @@
-"""The model's command bench: block runs at one corner, the model at every degree, and its
-agreement with the whole IP's conversion on transistors at 0, 50 and 100 C.
-
-Run by signoff at each corner (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR). Every run it needs is
-made here; nothing is read from another bench or kept between runs.
-"""
-
 import concurrent.futures as cf
 import os
 import pathlib
@@ -17,10 +10,19 @@ from . import equations as eq
 from . import spice
 
 CORE_TEMPS = (0, 25, 50, 75, 100)   # Vref, I(V), C(V), current and Vref noise
-COMP_TEMPS = (0, 50, 100)           # comparator delay, start delay, noise; transistor runs
+COMP_TEMPS = (0, 50, 100)           # comparator delay, start delay, noise
+CONV_TEMPS = tuple(range(0, 101, 10))   # the whole IP on transistors, as the linearity row's bench
+AGREE_TEMPS = (0, 50, 100)          # the model row's temperatures
 LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
-F_LO = 1.0                          # lowest noise frequency counted, Hz
+# The lower edge of the noise band. Noise slower than a conversion's repeat is drift between
+# readings, not spread within one; the spread is stated from 1 Hz (all of it counted) and from
+# 1 kHz, the order of the frame rate at which the host reads.
+F_LO = {"1hz": 1.0, "1khz": 1e3}
 WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))   # ngspice runs at a time
+# The transient's step of the conversion and the noise runs, in ngspice's units; the delay run takes
+# half of it. A bench parameter (signoff sim ... --at t_step=5n) halves it to check that no crossing
+# time moves with the step.
+T_STEP = os.environ.get("SIGNOFF_T_STEP", "10n")
 
 
 def _env(name):
@@ -36,6 +38,9 @@ def core_run(folder, header, netlist, temp):
     t, v_cv, _, i_cv = blocks.table(folder / "cv.txt", columns=4)
     f_i, n_i = blocks.table(folder / "inoise.txt")
     f_v, n_v = blocks.table(folder / "vnoise.txt")
+    if np.interp(0.0, v_iv, i_iv) < 10e-9:
+        raise blocks.BlockRunError(f"{folder}/iv.txt: the ramp current at 0 V is below 10 nA: the "
+                                   "generator did not start")
     return {
         "vref": float(np.interp(0.3, v_iv, vref_iv)),   # with the ramp at 0.3 V
         "c": node_capacitance(t, v_cv, i_cv, v_iv, i_iv),
@@ -61,23 +66,38 @@ def node_capacitance(t, v, i_in, v_dc, i_dc):
     return np.array(out)
 
 
-def noise_run(folder, header, netlist, temp):
-    log = spice.run(folder, "comp_noise.sp", header, netlist, temp=temp)
+def half_step(step):
+    """Half of a step given in ngspice's units (10n -> 5n)."""
+    units = {"n": 1e-9, "p": 1e-12, "u": 1e-6}
+    value = float(step[:-1]) * units[step[-1]] if step[-1] in units else float(step)
+    return f"{value / 2:.6g}"
+
+
+def noise_run(folder, header, netlist, temp, t_step):
+    log = spice.run(folder, "comp_noise.sp", header, netlist, temp=temp, t_step=t_step)
     f = blocks.figures(log, ["vth_v", "c_in_f", "a0", "f3db_hz", "vn_out_v"],
                        f"{folder}/comp_noise.log")
-    return {"c_in": f["c_in_f"], "f_bw": f["f3db_hz"], "v_comp": f["vn_out_v"] / f["a0"],
-            "vth": f["vth_v"]}
+    freq, density = blocks.table(folder / "onoise.txt")
+    # the first stage's output noise from each lower edge to the sweep's top, over its gain
+    v_comp = {k: eq.band_rms(freq, density, f_lo, freq[-1]) / f["a0"] for k, f_lo in F_LO.items()}
+    total = eq.band_rms(freq, density, freq[0], freq[-1])
+    if abs(total / f["vn_out_v"] - 1) > 0.05:
+        raise blocks.BlockRunError(f"{folder}/onoise.txt: integrates to {total:.4g} V against "
+                                   f"ngspice's {f['vn_out_v']:.4g} V")
+    return {"c_in": f["c_in_f"], "f_bw": f["f3db_hz"], "v_comp": v_comp, "vth": f["vth_v"]}
 
 
-def delay_run(folder, header, netlist, temp, i_ramp, c_bench, t_ramp):
-    log = spice.run(folder, "comp_delay.sp", header, netlist, temp=temp, i_ramp=f"{i_ramp:.6e}",
+def delay_run(folder, header, netlist, temp, i_ramp, c_bench, t_ramp, t_step):
+    log = spice.run(folder, "comp_delay.sp", header, netlist, temp=temp, t_step=half_step(t_step),
+                    i_ramp=f"{i_ramp:.6e}",
                     c_bench=f"{c_bench:.6e}", t_end=f"{12.1e-6 + 1.3 * t_ramp + 1e-6:.4e}")
     f = blocks.figures(log, ["t_d_s", "t_on_s", "vref_x_v"], f"{folder}/comp_delay.log")
     return {"t_d": f["t_d_s"], "t_on": f["t_on_s"], "vref_x": f["vref_x_v"]}
 
 
-def conv_run(folder, header, netlist, temp):
-    log = spice.run(folder, "conv.sp", header, netlist, temp=temp, root=spice.ROOT, t_end="36e-6")
+def conv_run(folder, header, netlist, temp, t_step):
+    log = spice.run(folder, "conv.sp", header, netlist, temp=temp, root=spice.ROOT, t_end="36e-6",
+                    t_step=t_step)
     return blocks.figures(log, ["pulse_s"], f"{folder}/conv.log")["pulse_s"]
 
 
@@ -87,16 +107,18 @@ def res_run(folder, header, netlist, temp):
                           f"{folder}/res_noise.log")
 
 
-def block_runs(work, header, netlist, corner_temp, transistors=True):
-    """Every block run at this corner, three at a time; then the delay runs, which take the
+def block_runs(work, header, netlist, corner_temp, transistors=True, t_step=T_STEP):
+    """Every block run at this corner, WORKERS at a time; then the delay runs, which take the
     measured current and capacitance at their temperature."""
     with cf.ThreadPoolExecutor(WORKERS) as pool:
         core = {t: pool.submit(core_run, work / f"core_{t}", header, netlist, t) for t in CORE_TEMPS}
-        noise = {t: pool.submit(noise_run, work / f"noise_{t}", header, netlist, t) for t in COMP_TEMPS}
+        noise = {t: pool.submit(noise_run, work / f"noise_{t}", header, netlist, t, t_step)
+                 for t in COMP_TEMPS}
         res = pool.submit(res_run, work / "res", header, netlist, corner_temp)
         conv = {}
         if transistors:
-            conv = {t: pool.submit(conv_run, work / f"conv_{t}", header, netlist, t) for t in COMP_TEMPS}
+            conv = {t: pool.submit(conv_run, work / f"conv_{t}", header, netlist, t, t_step)
+                    for t in CONV_TEMPS}
         core = {t: f.result() for t, f in core.items()}
         noise = {t: f.result() for t, f in noise.items()}
         delay = {}
@@ -105,7 +127,7 @@ def block_runs(work, header, netlist, corner_temp, transistors=True):
             c_at = float(np.interp(k["vref"], LEVELS, k["c"]))
             i_at = float(np.interp(k["vref"], LEVELS, k["i"]))
             delay[t] = pool.submit(delay_run, work / f"delay_{t}", header, netlist, t, i_at,
-                                   c_at - noise[t]["c_in"], c_at * k["vref"] / i_at)
+                                   c_at - noise[t]["c_in"], c_at * k["vref"] / i_at, t_step)
         delay = {t: f.result() for t, f in delay.items()}
         conv = {t: f.result() for t, f in conv.items()}
         res = res.result()
@@ -124,7 +146,7 @@ class Model:
         self.kick = eq.fit(td, [delay[t]["vref_x"] - core[t]["vref"] for t in td])
         self.t_d = eq.fit(td, [delay[t]["t_d"] for t in td])
         self.t_on = eq.fit(td, [delay[t]["t_on"] for t in td])
-        self.v_comp = eq.fit(td, [noise[t]["v_comp"] for t in td])
+        self.v_comp = {k: eq.fit(td, [noise[t]["v_comp"][k] for t in td]) for k in F_LO}
         self.f_bw = eq.fit(td, [noise[t]["f_bw"] for t in td])
         self._core = core
 
@@ -141,7 +163,9 @@ class Model:
         t_ramp, _, _ = self.ramp(temp)
         return eq.conversion_time(self.t_on(temp), t_ramp, self.t_d(temp))
 
-    def sigma(self, temp):
+    def sigma(self, temp, band):
+        """sigma_dt with the noise counted from the band's lower edge F_LO[band] up."""
+        f_lo = F_LO[band]
         t_ramp, c, i = self.ramp(temp)
         v = self.vref_at_crossing(temp)
         c_at = float(np.interp(v, LEVELS, c))
@@ -149,18 +173,23 @@ class Model:
         # the nearest core run's noise spectra
         near = min(self._core, key=lambda t: abs(t - temp))
         f_bw = self.f_bw(temp)
-        v_ref = eq.band_rms(*self._core[near]["v_noise"], F_LO, f_bw)
-        i_rel = eq.band_rms(*self._core[near]["i_noise"], F_LO, 1 / (2 * t_ramp)) / i_at
-        return eq.sigma_time(self.v_comp(temp), v_ref, i_rel, c_at, i_at, t_ramp)
+        v_ref = eq.band_rms(*self._core[near]["v_noise"], f_lo, f_bw)
+        i_rel = eq.band_rms(*self._core[near]["i_noise"], f_lo, 1 / (2 * t_ramp)) / i_at
+        return eq.sigma_time(self.v_comp[band](temp), v_ref, i_rel, c_at, i_at, t_ramp)
 
 
 def records(model, temps=range(0, 101)):
-    """dt, sigma_dt and the endpoint-line error at every degree."""
+    """dt, sigma_dt in each noise band and the endpoint-line error at every degree."""
     temps = np.array(list(temps), float)
     dt = np.array([model.dt(t) for t in temps])
-    sigma = np.array([model.sigma(t) for t in temps])
+    sigma = {band: np.array([model.sigma(t, band) for t in temps]) for band in F_LO}
     err = eq.endpoint_error(temps, dt)
     return temps, dt, sigma, err
+
+
+def linearity(temps, dt):
+    """Largest error against the endpoint line through the first and last points (C)."""
+    return float(np.abs(eq.endpoint_error(temps, dt)).max())
 
 
 def main():
@@ -173,25 +202,41 @@ def main():
     temps, dt, sigma, err = records(model)
     slope = (dt[-1] - dt[0]) / (temps[-1] - temps[0])
     with open(work / "model_records.csv", "w") as f:
-        f.write("temp_c,dt_us,sigma_ns,endpoint_error_c\n")
-        for row in zip(temps, dt * 1e6, sigma * 1e9, err):
-            f.write("%g,%.6f,%.4f,%.4f\n" % row)
+        f.write("temp_c,dt_us,sigma_ns,endpoint_error_c,sigma_1khz_ns\n")
+        for row in zip(temps, dt * 1e6, sigma["1hz"] * 1e9, err, sigma["1khz"] * 1e9):
+            f.write("%g,%.6f,%.4f,%.4f,%.4f\n" % row)
+
+    # linearity at 10 C steps, model and transistors alike, and the model at every degree
+    steps = np.array(CONV_TEMPS, float)
+    lin_transistors = linearity(steps, [conv[t] for t in CONV_TEMPS])
+    lin_model_steps = linearity(steps, [model.dt(t) for t in CONV_TEMPS])
+    lin_model = float(np.abs(err).max())
 
     print("note: the noise is an estimate from .noise (ngspice has no periodic noise analysis and "
-          "its devices are silent in transient), integrated from 1 Hz")
-    for t in COMP_TEMPS:
+          "its devices are silent in transient); sigma_dt is given with the noise counted from 1 Hz "
+          "and from 1 kHz up")
+    print(f"note: conversion and noise runs at a {T_STEP} step, delay runs at {half_step(T_STEP)} s")
+    for t in CONV_TEMPS:
         print(f"dt_model_us_{t} = {model.dt(t) * 1e6:.5f}")
         print(f"dt_transistors_us_{t} = {conv[t] * 1e6:.5f}")
+    for t in COMP_TEMPS:
         print(f"t_d_ns_{t} = {delay[t]['t_d'] * 1e9:.3f}")
-        print(f"vn_comp_uv_{t} = {noise[t]['v_comp'] * 1e6:.2f}")
-    print(f"sigma_dt_ns = {sigma.max() * 1e9:.3f}")
-    print(f"sigma_c = {abs(sigma.max() / slope):.4f}")
+        for band in F_LO:
+            print(f"vn_comp_uv_{band}_{t} = {noise[t]['v_comp'][band] * 1e6:.2f}")
+    for band in F_LO:
+        print(f"sigma_dt_ns_{band} = {sigma[band].max() * 1e9:.3f}")
+        print(f"sigma_c_{band} = {abs(sigma[band].max() / slope):.4f}")
     print(f"sens_ns_per_c = {abs(slope) * 1e9:.3f}")
     print(f"resolution_c = {abs(10e-9 / slope):.4f}")
     for k in ("rppd_core_ratio", "rppd_comp_ratio", "rhigh_comp_ratio"):
         print(f"{k} = {res[k]:.4f}")
-    print(f"linearity_c = {np.abs(err).max():.4f}")
-    print(f"error_pct = {eq.relative_error_pct([model.dt(t) for t in COMP_TEMPS], [conv[t] for t in COMP_TEMPS]):.4f}")
+    print(f"linearity_c = {lin_model:.4f}")
+    print(f"linearity_10c_c = {lin_model_steps:.4f}")
+    print(f"linearity_transistors_c = {lin_transistors:.4f}")
+    print(f"lin_gap_c = {abs(lin_model - lin_transistors):.4f}")
+    print(f"lin_gap_10c_c = {abs(lin_model_steps - lin_transistors):.4f}")
+    print(f"error_pct = {eq.relative_error_pct([model.dt(t) for t in AGREE_TEMPS], [conv[t] for t in AGREE_TEMPS]):.4f}")
+    print(f"error_pct_10c = {eq.relative_error_pct([model.dt(t) for t in CONV_TEMPS], [conv[t] for t in CONV_TEMPS]):.4f}")
 
 
 if __name__ == "__main__":
