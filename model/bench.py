@@ -96,7 +96,7 @@ def delay_run(folder, header, netlist, temp, i_ramp, c_bench, t_ramp, t_step):
 
 
 def conv_run(folder, header, netlist, temp, t_step):
-    log = spice.run(folder, "conv.sp", header, netlist, temp=temp, root=spice.ROOT, t_end="36e-6",
+    log = spice.run(folder, "conv.sp", header, netlist, temp=temp, root=spice.ROOT, t_end="28e-6",
                     t_step=t_step)
     return blocks.figures(log, ["pulse_s"], f"{folder}/conv.log")["pulse_s"]
 

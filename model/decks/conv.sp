@@ -1,8 +1,9 @@
 model transistor run: one conversion of the whole IP at one temperature, for the model's agreement
-* The same stimulus as the conversion row's bench: supply ramp, run and start from kit buffers,
-* trim at code 16; the pulse's width is the transistors' conversion time.
+* The same stimulus and times as the linearity row's bench (one of its eleven conversions): supply
+* ramp, run and start from kit buffers, trim at code 16; the pulse's width is the transistors'
+* conversion time.
 .include @root@/netlist/notch_analog.sp
-.param t_run = 12u t_start = 12.1u
+.param t_run = 7u t_start = 7.1u
 .include @root@/bench/convert_fixture.sp
 .control
 option temp=@temp@
