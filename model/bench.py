@@ -13,7 +13,7 @@ CORE_TEMPS = (0, 25, 50, 75, 100)   # Vref, I(V), C(V), current and Vref noise
 COMP_TEMPS = (0, 50, 100)           # comparator delay, start delay, noise
 CONV_TEMPS = tuple(range(0, 101, 10))   # the whole IP on transistors, as the linearity row's bench
 AGREE_TEMPS = (0, 50, 100)          # the model row's temperatures
-LEVELS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)
+LEVELS = tuple(round(0.01 * k, 2) for k in range(61))   # ramp levels, 0 to 0.6 V
 # The lower edge of the noise band. Noise slower than a conversion's repeat is drift between
 # readings, not spread within one; the spread is stated from 1 Hz (all of it counted) and from
 # 1 kHz, the order of the frame rate at which the host reads.
@@ -41,24 +41,41 @@ def core_run(folder, header, netlist, temp):
     if np.interp(0.0, v_iv, i_iv) < 10e-9:
         raise blocks.BlockRunError(f"{folder}/iv.txt: the ramp current at 0 V is below 10 nA: the "
                                    "generator did not start")
+    vref = float(np.interp(0.3, v_iv, vref_iv))   # with the ramp at 0.3 V
     return {
-        "vref": float(np.interp(0.3, v_iv, vref_iv)),   # with the ramp at 0.3 V
-        "c": node_capacitance(t, v_cv, i_cv, v_iv, i_iv),
+        "vref": vref,
+        "c": below_crossing(node_capacitance(t, v_cv, i_cv, v_iv, i_iv), vref),
         "i": np.interp(LEVELS, v_iv, i_iv),
         "i_noise": (f_i, n_i / 1e6),        # A/sqrt(Hz): nout carries 1 V per uA
         "v_noise": (f_v, n_v),
     }
 
 
+def below_crossing(c, vref):
+    """C(V) as the ramp meets it: levels above Vref keep the value of the last level at or below it.
+
+    The driven ramp passes Vref too, and the comparator's input charge as it switches (from about
+    15 mV above Vref at the driven 0.1 V/us) is not the node's capacitance below the crossing, where
+    t_ramp integrates. Taken in, it raised C about 2% at the next level, and the interpolation
+    carried part of it below Vref: 17 ns of ramp at slow, 0 C.
+    """
+    c = np.array(c, float)
+    below = [k for k, level in enumerate(LEVELS) if level <= vref]
+    if not below:
+        raise blocks.BlockRunError(f"Vref {vref} V below the first level")
+    c[below[-1] + 1:] = c[below[-1]]
+    return c
+
+
 def node_capacitance(t, v, i_in, v_dc, i_dc):
-    """C(V) = (i_in + I(V)) / (dV/dt) on the driven ramp, averaged over 20 mV about each level:
+    """C(V) = (i_in + I(V)) / (dV/dt) on the driven ramp, averaged over 10 mV about each level:
     the source's current charges the node together with the core's own net current I(V)."""
     dvdt = np.gradient(v, t)
     moving = dvdt > 0.5 * dvdt.max()
     c = (i_in + np.interp(v, v_dc, i_dc)) / np.where(moving, dvdt, np.inf)
     out = []
     for level in LEVELS:
-        lo, hi = max(level - 0.01, 0.005), min(level + 0.01, LEVELS[-1] - 0.005)
+        lo, hi = max(level - 0.005, 0.002), min(level + 0.005, LEVELS[-1] - 0.002)
         sel = moving & (v >= lo) & (v <= hi)
         if sel.sum() < 3:
             raise blocks.BlockRunError(f"cv.txt: too few points of the driven ramp near {level} V")

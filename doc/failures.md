@@ -198,6 +198,16 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - The delay run's input floated to 0.51 V at the operating point (a capacitor with only 1 TΩ to
   ground), so trip was high, the flip-flop never set and no measure had a value. Fix: the bench
   holds that capacitor at 0 V through a switch that opens at the start edge, as the core's Nsw does.
+- **Crossing times moved with the time step (R5-7).** With the 10 ns step the conversion's pulse was
+  5 ns shorter at slow, 0 C (15 500 against 15 505 ns) and 6-8 ns shorter at fast, 100 C (3 972 against
+  3 978 ns at 5 ns, 3 980.5 ns at 1 ns) than with smaller steps, while the ramp's own 20-80 % times did
+  not move. Cause: ngspice's truncation-error control (trtol = 7 by default) let the steps stay long
+  while the comparator switched; the measure itself interpolates. Fix: trtol = 1 in the conversion
+  fixture, the system bench and the model's delay and noise runs: the figures move by at most 0.2 ns
+  when the step halves (doc/crossings.md), at the same run time.
+- **The model records took a mismatch seed's values for a failed nominal run (R5-7).** A row whose
+  nominal run had failed showed the first seed's dt and slope as its own. Fix: each row is one corner,
+  core and kind, from its own runs only; a failed run is listed as failed with the bench's message.
 - A measure's error was missed: ngspice printed "Error: indexing a scalar" after a "Reference value"
   on the same line, and the run checker only looked at line starts. Fix: any "error:" in a line, and
   "aborted" or "not available", fails the run.
@@ -227,8 +237,16 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   starts 0.2 V below Vref and takes the threshold from a 10 mV/µs transient ramp (about 1 mV late),
   then solves the noise's operating point 2 mV below it; the seeds and the fault case that had
   failed all give a value.
-- Still open: in `make model-records` at commit 041904f the noise run's transient ramp found no
-  trip crossing for the three typical-corner seeds with the extracted core and for the typical
-  nominal run with the schematic core, and the noise's
-  operating point failed for one slow-corner seed with the schematic core; those runs are listed
-  as failed in doc/model_records.md. Not mended yet.
+- The noise run found no trip crossing at typical on the schematic core and for the typical seeds
+  on the extracted core (`make model-records` at 041904f; R5-7). Cause: its input was an ideal
+  follower inp = Vref + vx, and the cal switch conducts once inp is below 0 V, so the follower and
+  the switch closed a loop with a second operating point: at typical on the schematic, 0 C, the
+  operating point sat at vref = -0.95 V and the 24 us ramp of vx never brought trip across. Fix: the
+  follower is bounded at 50 mV (inp is far above it in operation), which leaves the loop no such
+  point; the run gives Vref 400.9 mV and its threshold there as on the extracted core.
+- The model's block runs set nodesets on the core's inner nets (vg4, vcn, vbp, bgn). Under a drawn
+  fault the extracted core keeps only its labelled nets, so such a run would fail on the nodeset
+  rather than on what the fault does. Cause: the nodesets were a first guess kept from the first
+  cut. Fix: no nodeset; the operating points find the live generator from scratch at the corners
+  tried (Vref equal to the conversion bench's within 0.1 mV), and a run whose ramp current at 0 V is
+  below 10 nA fails as a generator that did not start.
