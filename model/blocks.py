@@ -1,5 +1,3 @@
-"""Reading the block runs' files: each figure and table must be there and be a number."""
-
 import math
 import pathlib
 import re

@@ -1,10 +1,8 @@
-"""The model's equations. Temperatures in C, times in s, volts, amps, farads."""
-
 import numpy as np
 from scipy.integrate import simpson
 from scipy.interpolate import PchipInterpolator
 
-K_BOLTZMANN = 1.380649e-23
+K_BOLTZMANN = 1.380649e-23   # J/K; temperatures are in C, times in s, then V, A, F
 
 
 def ramp_time(v_top, levels, c_node, i_net):

@@ -1,12 +1,3 @@
-"""The host's count read as a temperature through the typical corner's line from the model.
-
-    python3 -m model.reading MODEL_RECORDS_CSV SYSTEM_RUN_LOG
-
-T = (N * 10 ns - a) / b, where dt = a + b T is the least-squares line of the model's dt over 0 to
-100 C (model_records.csv of a model bench run at the typical corner), and N is the host's count
-of the system bench's first conversion.
-"""
-
 import csv
 import pathlib
 import re
@@ -15,6 +6,14 @@ import sys
 from . import equations as eq
 
 T_CLK = 10e-9
+USAGE = """The host's count read as a temperature through the typical corner's line from the model.
+
+    python3 -m model.reading MODEL_RECORDS_CSV SYSTEM_RUN_LOG
+
+T = (N * 10 ns - a) / b, where dt = a + b T is the least-squares line of the model's dt over 0 to
+100 C (model_records.csv of a model bench run at the typical corner), and N is the host's count
+of the system bench's first conversion.
+"""
 
 
 def main(records, log):
@@ -42,5 +41,5 @@ def main(records, log):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     main(sys.argv[1], sys.argv[2])

@@ -1,5 +1,3 @@
-"""Block runs in ngspice: a deck of model/decks with the corner's header and netlist in front."""
-
 import os
 import pathlib
 import subprocess
