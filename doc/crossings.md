@@ -88,6 +88,84 @@ conversion bench at 13 corners, 1-3 of about 140 conversions a sweep stop on "ti
 at a node held at a rail (run, start, cal, or a bench buffer's inner node) when a logic edge kicks
 it, whatever the solver settings; see doc/failures.md.
 
+## Crossing times against the time step
+
+Every crossing time is read by ngspice's `meas ... when`, which interpolates between time points;
+what moved with the step was the solution itself. With ngspice's default truncation-error control
+(trtol = 7) the conversion's pulse read 5 ns shorter at slow, 0 C with the 10 ns step than with 5 ns
+(15 500.0 against 15 504.9 ns) and 5.8 ns shorter at fast, 100 C (3 972.2 against 3 978.0 ns;
+3 980.5 ns with a 1 ns step), while the ramp's own 20-80 % times did not move: the steps stayed
+long while the comparator switched. The conversion fixture, the system bench and the model's delay
+and noise runs now set trtol = 1 (doc/failures.md). Each bench takes its step as a parameter
+(`tstep` for convert and linearity, `tmax` for system, `t_step` for the model bench, whose delay
+runs take half of it), and the table gives each figure at the step as is and halved.
+
+Runs of 2026-12-24, benches of commit 5e2427e, model of commit 253cd07, netlists as merged from
+main at 0d3dcda; each run is nominal (`--samples 0`), one ngspice thread:
+
+- `signoff sim signoff/notch.toml convert --corner slow --at temp=0 --at tstep=10n --samples 0`,
+  the same with `tstep=5n`, and both at `--corner fast --at temp=100`;
+- `signoff sim signoff/notch.toml system --corner slow --at temp=0 --at tmax=10n --samples 0`,
+  the same with `tmax=5n`, and both at `--corner fast --at temp=100`;
+- `signoff sim signoff/notch.toml linearity --corner slow --at tstep=10n --samples 0`, the same
+  with `tstep=5n`, and both at `--corner fast` (eleven conversions, 0 to 100 C, each);
+- `signoff sim signoff/notch.toml model --corner slow` and the same with `--at t_step=5n`, and
+  both at `--corner fast` (extracted core; with MODEL_WORKERS=2).
+
+Times in the first rows are taken from the measures' own crossing times (t_pr, t_pf, t_st, t_rst,
+t20, t80 in the run logs), the rest as the benches print them.
+
+| bench | corner, temperature | figure | step as is (10 ns) | step halved (5 ns) | difference |
+|---|---|---|---|---|---|
+| convert | slow, 0 C | pulse, t_pf - t_pr (ns) | 15504.07 | 15504.21 | 0.14 |
+| convert | slow, 0 C | start to pulse fall, window less guard (ns) | 15504.70 | 15504.84 | 0.14 |
+| convert | slow, 0 C | reset, pulse fall to Cref < 0.1 mV (ns) | 149.28 | 149.28 | 0.00 |
+| convert | slow, 0 C | ramp 20-80 % time, Iref's reading (ns) | 9185.00 | 9185.00 | 0.00 |
+| convert | fast, 100 C | pulse, t_pf - t_pr (ns) | 3980.43 | 3980.51 | 0.08 |
+| convert | fast, 100 C | start to pulse fall, window less guard (ns) | 3980.69 | 3980.77 | 0.08 |
+| convert | fast, 100 C | reset, pulse fall to Cref < 0.1 mV (ns) | 77.25 | 77.25 | 0.00 |
+| convert | fast, 100 C | ramp 20-80 % time, Iref's reading (ns) | 2298.49 | 2298.48 | 0.01 |
+| system | slow, 0 C | pulse 1 (ns) | 15501.41 | 15501.54 | 0.13 |
+| system | slow, 0 C | pulse 2 (ns) | 15498.75 | 15498.92 | 0.17 |
+| system | slow, 0 C | delay_ns (ns) | 116.01 | 116.14 | 0.13 |
+| system | slow, 0 C | pulse_error_ns (ns) | 17.16 | 17.20 | 0.03 |
+| system | slow, 0 C | repeat_ns (ns) | 2.70 | 2.60 | 0.10 |
+| system | slow, 0 C | count_1 (counts) | 1550 | 1550 | 0 |
+| system | slow, 0 C | count_2 (counts) | 1549 | 1549 | 0 |
+| system | fast, 100 C | pulse 1 (ns) | 3978.46 | 3978.56 | 0.10 |
+| system | fast, 100 C | pulse 2 (ns) | 3977.23 | 3977.34 | 0.11 |
+| system | fast, 100 C | delay_ns (ns) | 102.87 | 102.98 | 0.11 |
+| system | fast, 100 C | pulse_error_ns (ns) | 6.51 | 6.42 | 0.09 |
+| system | fast, 100 C | repeat_ns (ns) | 1.23 | 1.22 | 0.01 |
+| system | fast, 100 C | count_1 (counts) | 397 | 397 | 0 |
+| system | fast, 100 C | count_2 (counts) | 397 | 397 | 0 |
+| linearity | slow, 0 C | pulse (ns) | 15503.80 | 15503.93 | 0.13 |
+| linearity | slow, 100 C | pulse (ns) | 9434.89 | 9435.01 | 0.12 |
+| linearity | slow, 10 C (largest move of the eleven) | pulse (ns) | 14926.68 | 14926.87 | 0.19 |
+| linearity | slow, 0-100 C | error_c (C) | 1.3339 | 1.3338 | 0.0002 |
+| linearity | fast, 0 C | pulse (ns) | 8489.08 | 8489.15 | 0.07 |
+| linearity | fast, 100 C | pulse (ns) | 3980.43 | 3980.51 | 0.08 |
+| linearity | fast, 90 C (largest move of the eleven) | pulse (ns) | 4395.16 | 4395.28 | 0.12 |
+| linearity | fast, 0-100 C | error_c (C) | 1.4169 | 1.4173 | 0.0004 |
+| model | slow | dt_transistors_ns_0 (ns) | 15503.80 | 15503.90 | 0.10 |
+| model | slow | dt_model_ns_0 (ns) | 15501.35 | 15501.36 | 0.01 |
+| model | slow | dt_transistors_ns_100 (ns) | 9434.89 | 9435.01 | 0.12 |
+| model | slow | t_d_ns_0 (ns) | 120.29 | 120.30 | 0.01 |
+| model | slow | linearity_transistors_c (C) | 1.3339 | 1.3338 | 0.0001 |
+| model | slow | linearity_c (C) | 1.3342 | 1.3345 | 0.0003 |
+| model | slow | lin_gap_c (C) | 0.0002 | 0.0007 | 0.0005 |
+| model | slow | error_pct (%) | 0.0179 | 0.0183 | 0.0004 |
+| model | fast | dt_transistors_ns_100 (ns) | 3980.43 | 3980.51 | 0.08 |
+| model | fast | dt_model_ns_100 (ns) | 3978.32 | 3978.39 | 0.07 |
+| model | fast | dt_transistors_ns_0 (ns) | 8489.08 | 8489.15 | 0.07 |
+| model | fast | t_d_ns_100 (ns) | 105.04 | 105.11 | 0.07 |
+| model | fast | linearity_transistors_c (C) | 1.4169 | 1.4173 | 0.0004 |
+| model | fast | linearity_c (C) | 1.4485 | 1.4483 | 0.0002 |
+| model | fast | lin_gap_c (C) | 0.0316 | 0.0310 | 0.0006 |
+| model | fast | error_pct (%) | 0.0529 | 0.0531 | 0.0002 |
+
+No figure moved by more than 0.2 ns (the limit asked is 1 ns); a host count did not move.
+
 ## Recorded system runs
 
 `make records` (or one of `make record-ramp`, `record-ramp-early`, `record-late`, `record-dip`,
