@@ -39,8 +39,8 @@ binp inps 0 v = max(v(vref) + v(xs), 0.05)
 rin inps inp 1k
 * trtol=1 for crossing times that do not move with the step (as the conversion fixture)
 .options method=gear reltol=1e-4 rshunt=1e12 trtol=1
-* No nodeset: the operating point finds the generator's live state from scratch (checked at the
-* three corners at 0 and 100 C, both cores), and a nodeset on an inner net breaks under a drawn
+* No nodeset: the operating point finds the generator's live state from scratch (every model
+* bench run at the three corners, both cores), and a nodeset on an inner net breaks under a drawn
 * fault, where the extracted core keeps only its labelled nets.
 .control
 option temp=@temp@

@@ -40,8 +40,8 @@ vsn lev ramp 0
 hn nout 0 vsn 1e6
 rn nout 0 1e9
 .options method=gear reltol=1e-4 rshunt=1e12
-* No nodeset: the operating point finds the generator's live state from scratch (checked at the
-* three corners at 0 and 100 C, both cores), and a nodeset on an inner net breaks under a drawn
+* No nodeset: the operating point finds the generator's live state from scratch (every model
+* bench run at the three corners, both cores), and a nodeset on an inner net breaks under a drawn
 * fault, where the extracted core keeps only its labelled nets.
 .control
 set num_threads=1

@@ -244,6 +244,17 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   operating point sat at vref = -0.95 V and the 24 us ramp of vx never brought trip across. Fix: the
   follower is bounded at 50 mV (inp is far above it in operation), which leaves the loop no such
   point; the run gives Vref 400.9 mV and its threshold there as on the extracted core.
+- **The model's linearity read 1.22 C at slow where the transistors read 1.44 C (R5-7).** The
+  model's 0 C point was 15 ns longer than the transistors' (slow, extracted), its 50 and 100 C points
+  3 ns shorter, which tilted its endpoint line. Cause: the ramp node's C(V) came from a ramp driven
+  through Vref, so the levels above Vref carried the comparator's input charge as it switched (about
+  2 % more C at 0.5 V, 15-45 mV above Vref at slow, 0 C), and the interpolation between the 0.1 V
+  levels carried part of it below Vref: 17 ns of ramp at slow, 0 C, 2 ns at 100 C. The transistor
+  runs' 5-8 ns step error (above) added to the gap. Fix: C(V) on 10 mV levels, and above Vref the
+  value of the last level below it (t_ramp integrates only up to the crossing); trtol = 1 in the
+  transistor runs, which now use the linearity row's times. Model against transistors at the eleven
+  10 C points: within -2.5 to -1 ns at slow (was +15 to -3 ns); linearity 1.334 C (model, every
+  degree) against 1.334 C (transistors, 10 C steps).
 - The model's block runs set nodesets on the core's inner nets (vg4, vcn, vbp, bgn). Under a drawn
   fault the extracted core keeps only its labelled nets, so such a run would fail on the nodeset
   rather than on what the fault does. Cause: the nodesets were a first guess kept from the first
