@@ -26,12 +26,33 @@ rinp inps inp 10k
 save v(vdda) v(trip) v(trin) v(ready) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
 tran 20n 80u 0 10n
 let n = length(time) - 1
-* each threshold is the mean of the levels at the rise and at the fall, which cancels the delay
 let vh = 0.5*v(vdda)[n]
+
+* trip's edges on each side of each triangle's peak (the delay after a peak belongs to its rising
+* side); a side with more or fewer than one edge gives no threshold
+let s = v(trip) gt vh
+let m = length(s)
+let ds = abs(s[1,m-1] - s[0,m-2])
+let tt = time[1,m-1]
+let e_u1 = mean(ds*(tt gt 6u)*(tt le 16.3u))*length(ds)
+let e_d1 = mean(ds*(tt gt 16.3u)*(tt le 27u))*length(ds)
+let e_u2 = mean(ds*(tt gt 47u)*(tt le 63.3u))*length(ds)
+let e_d2 = mean(ds*(tt gt 63.3u)*(tt le 80u))*length(ds)
+let hi1 = (e_u1 + e_d1 + abs(e_u1 - e_d1))/2
+let hi2 = (e_u2 + e_d2 + abs(e_u2 - e_d2))/2
+let lo1 = (e_u1 + e_d1 - abs(e_u1 - e_d1))/2
+let lo2 = (e_u2 + e_d2 - abs(e_u2 - e_d2))/2
+let edges_max = (hi1 + hi2 + abs(hi1 - hi2))/2
+let edges_min = (lo1 + lo2 - abs(lo1 - lo2))/2
+let single = (edges_max eq 1)*(edges_min eq 1)
+echo "edges_max = $&edges_max"
+
+* each threshold is the mean of the levels at the rise and at the fall, which cancels the delay;
+* after the trim the last rise and the last fall, each the only one on its side
 meas tran t_u1 when v(trip)=$&vh rise=1 td=6u
 meas tran t_d1 when v(trip)=$&vh fall=1 td=6u
-meas tran t_u2 when v(trip)=$&vh rise=1 td=47u
-meas tran t_d2 when v(trip)=$&vh fall=1 td=47u
+meas tran t_u2 when v(trip)=$&vh rise=last td=47u
+meas tran t_d2 when v(trip)=$&vh fall=last td=47u
 meas tran t_ready when v(ready)=0.5 rise=1
 meas tran v_u1 find v(trin) at=$&t_u1
 meas tran v_d1 find v(trin) at=$&t_d1
@@ -47,13 +68,19 @@ end
 let before_mv = (v_u1 + v_d1)/2*1e3
 let after_mv = (v_u2 + v_d2)/2*1e3
 let ready_us = t_ready*1e6
-echo "before_mv = $&before_mv"
-echo "after_mv = $&after_mv"
+if single
+  echo "before_mv = $&before_mv"
+  echo "after_mv = $&after_mv"
+else
+  echo "no thresholds: trip crossed $&edges_min to $&edges_max times on a side of a triangle's peak"
+end
 echo "trim_code = $&trim_code"
 echo "ready_us = $&ready_us"
 if trim_code ne 16
-  let step_mv = (before_mv - after_mv)/(16 - trim_code)
-  echo "step_mv = $&step_mv"
+  if single
+    let step_mv = (before_mv - after_mv)/(16 - trim_code)
+    echo "step_mv = $&step_mv"
+  end
 end
 .endc
 .end

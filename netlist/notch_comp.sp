@@ -1,12 +1,19 @@
 .subckt notch_comp vdda vss inp inn cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip
 * ---- local cascode bias: weak diode on the ibc sink ----
 xlk vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ S = 1/16: unit mains keep VSD about 0.2 V
+* 2 pF holds vbpc against trip's edge: the Cgd of inverter 2's cascodes kicked it by 30 mV, the tail
+* and trim currents followed at slow, 0 C, and trip fell back on a slow input (chatter)
+xcbc vbpc vss cap_cmim w=36u l=36u
 *
 * ---- digital inputs onto vdda, with complements ----
 xpi_cal cal_n cal vdda vdda sg13_lv_pmos w=0.15u l=1u ad=0.045p as=0.045p pd=0.9u ps=0.9u $ weak pull-up: little leak while vddd < vdda
 xni_cal cal_n cal vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xpo_cal cal_p cal_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xno_cal cal_p cal_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* cal_n restored for the switches: the ramp's fall through their gates moved the weak cal_n and
+* kicked cal across 0 V (solver stalls at the rail-held node)
+xpr_cal cal_r cal_p vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xnr_cal cal_r cal_p vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 xpi_t0 t0_n trim0 vdda vdda sg13_lv_pmos w=0.15u l=1u ad=0.045p as=0.045p pd=0.9u ps=0.9u $ weak pull-up: little leak while vddd < vdda
 xni_t0 t0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xpo_t0 t0_p t0_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
@@ -30,8 +37,8 @@ xno_t4 t4_p t4_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9
 *
 * ---- input switches: gp on inp in conversion, on inn while cal is high ----
 * two minimum-L nMOS in series each way cut the off-leakage between ramp and Vref at ff, 100 C
-xs1a inp cal_n s1m vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-xs1b s1m cal_n gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xs1a inp cal_r s1m vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xs1b s1m cal_r gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xs2a inn cal_p s2m vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xs2b s2m cal_p gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 *
@@ -167,7 +174,7 @@ xwt0a ts1 t0_n l0 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=
 xwt0b ts2 t0_p l0 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * half cell on ts1 in conversion, on ts2 while cal is high: the search runs half a step low
 xwha ts1 cal_p lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-xwhb ts2 cal_n lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xwhb ts2 cal_r lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 *
 * ---- wire between the stages ----
 cw_out1 out1 vss 3f $ 30 um of Metal2 at 0.1 fF/um
