@@ -70,11 +70,19 @@ def short(name):
     return name.rsplit(".", 1)[0]
 
 
+def group_key(name):
+    """Copies of one device (the comparator's, the core's bias sinks) differ only in their number."""
+    s = short(name)
+    if s.startswith("xcomp.") or re.match(r"xcore\.xni\d", s):
+        return re.sub(r"\d+(c?)$", r"#\1", s)
+    return s
+
+
 def grouped(worst, names):
-    """Copies that differ only in their trailing number share one row (their least)."""
+    """One row a group of copies, with the least of its members."""
     groups, order = {}, []
     for n in names:
-        key = re.sub(r"\d+$", "#", short(n))
+        key = group_key(n)
         if key not in groups:
             groups[key] = []
             order.append(key)
@@ -85,7 +93,7 @@ def grouped(worst, names):
         n = min(members, key=lambda x: worst[x][0][0])
         label = short(members[0])
         if len(members) > 1:
-            label = "%s-%s" % (short(members[0]), re.search(r"\d+$", short(members[-1])).group(0))
+            label = "%s-%s" % (short(members[0]), short(members[-1]).split(".")[-1])
         rows.append((label, short(n), worst[n]))
     return rows
 

@@ -64,66 +64,46 @@ echo "ts1_mv = $&ts1_mv"
 * instance that does not exist leaves its values empty, which the headroom script fails on
 set devs = ( )
 * core: generator mirror, cascode bias, Vref copy, supply level's input branch, bias and charging copies
-set devs = ( $devs xcore.xp3.nsg13_lv_pmos xcore.xp3c.nsg13_lv_pmos )
-set devs = ( $devs xcore.xp1a.nsg13_lv_pmos xcore.xp1ac.nsg13_lv_pmos )
-set devs = ( $devs xcore.xp1b.nsg13_lv_pmos xcore.xp1bc.nsg13_lv_pmos )
-set devs = ( $devs xcore.xp4.nsg13_lv_pmos xcore.xp4c.nsg13_lv_pmos )
-set devs = ( $devs xcore.xpb.nsg13_lv_pmos xcore.xpr.nsg13_lv_pmos )
-set devs = ( $devs xcore.xprc.nsg13_lv_pmos xcore.xpl.nsg13_lv_pmos )
-set devs = ( $devs xcore.xplc.nsg13_lv_pmos xcore.xplr.nsg13_lv_pmos )
-set devs = ( $devs xcore.xpn.nsg13_lv_pmos xcore.xpnc.nsg13_lv_pmos )
-set devs = ( $devs xcore.xpch.nsg13_lv_pmos xcore.xpchc.nsg13_lv_pmos )
+set devs = ( $devs xcore.xp3.nsg13_lv_pmos xcore.xp3c.nsg13_lv_pmos xcore.xp1a.nsg13_lv_pmos )
+set devs = ( $devs xcore.xp1ac.nsg13_lv_pmos xcore.xp1b.nsg13_lv_pmos xcore.xp1bc.nsg13_lv_pmos )
+set devs = ( $devs xcore.xp4.nsg13_lv_pmos xcore.xp4c.nsg13_lv_pmos xcore.xpb.nsg13_lv_pmos )
+set devs = ( $devs xcore.xpr.nsg13_lv_pmos xcore.xprc.nsg13_lv_pmos xcore.xpl.nsg13_lv_pmos )
+set devs = ( $devs xcore.xplc.nsg13_lv_pmos xcore.xplr.nsg13_lv_pmos xcore.xpn.nsg13_lv_pmos )
+set devs = ( $devs xcore.xpnc.nsg13_lv_pmos xcore.xpch.nsg13_lv_pmos xcore.xpchc.nsg13_lv_pmos )
 * core: SCM diode, follower mirror, cascode bias sink, Vref diodes, start-up sink diode, level diode, bias sinks
-set devs = ( $devs xcore.xn2.nsg13_lv_nmos xcore.xn4.nsg13_lv_nmos )
-set devs = ( $devs xcore.xn3.nsg13_lv_nmos xcore.xn4c.nsg13_lv_nmos )
-set devs = ( $devs xcore.xn3c.nsg13_lv_nmos xcore.xnb.nsg13_lv_nmos )
-set devs = ( $devs xcore.xnbc.nsg13_lv_nmos xcore.xnr2.nsg13_lv_nmos )
-set devs = ( $devs xcore.xnr1.nsg13_lv_nmos xcore.xnd0.nsg13_lv_nmos )
-set devs = ( $devs xcore.xnl.nsg13_lv_nmos xcore.xnbdc.nsg13_lv_nmos )
-set devs = ( $devs xcore.xnbd.nsg13_lv_nmos xcore.xni1.nsg13_lv_nmos )
-set devs = ( $devs xcore.xni1c.nsg13_lv_nmos xcore.xni2.nsg13_lv_nmos )
-set devs = ( $devs xcore.xni2c.nsg13_lv_nmos xcore.xni3.nsg13_lv_nmos )
-set devs = ( $devs xcore.xni3c.nsg13_lv_nmos xcore.xni4.nsg13_lv_nmos )
-set devs = ( $devs xcore.xni4c.nsg13_lv_nmos xcore.xni5.nsg13_lv_nmos )
-set devs = ( $devs xcore.xni5c.nsg13_lv_nmos )
+set devs = ( $devs xcore.xn2.nsg13_lv_nmos xcore.xn4.nsg13_lv_nmos xcore.xn3.nsg13_lv_nmos )
+set devs = ( $devs xcore.xn4c.nsg13_lv_nmos xcore.xn3c.nsg13_lv_nmos xcore.xnb.nsg13_lv_nmos )
+set devs = ( $devs xcore.xnbc.nsg13_lv_nmos xcore.xnr2.nsg13_lv_nmos xcore.xnr1.nsg13_lv_nmos )
+set devs = ( $devs xcore.xnd0.nsg13_lv_nmos xcore.xnl.nsg13_lv_nmos xcore.xnbdc.nsg13_lv_nmos )
+set devs = ( $devs xcore.xnbd.nsg13_lv_nmos xcore.xni1.nsg13_lv_nmos xcore.xni1c.nsg13_lv_nmos )
+set devs = ( $devs xcore.xni2.nsg13_lv_nmos xcore.xni2c.nsg13_lv_nmos xcore.xni3.nsg13_lv_nmos )
+set devs = ( $devs xcore.xni3c.nsg13_lv_nmos xcore.xni4.nsg13_lv_nmos xcore.xni4c.nsg13_lv_nmos )
+set devs = ( $devs xcore.xni5.nsg13_lv_nmos xcore.xni5c.nsg13_lv_nmos )
 * comparator: local bias, tail, pair, inverter pull-ups, trim cells of whole copies
-set devs = ( $devs xcomp.xlk.nsg13_lv_pmos xcomp.xlb0.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xlc0.nsg13_lv_pmos xcomp.xlb1.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xlc1.nsg13_lv_pmos xcomp.xlb2.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xlc2.nsg13_lv_pmos xcomp.xlb3.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xlc3.nsg13_lv_pmos xcomp.xtu0.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc0.nsg13_lv_pmos xcomp.xtu1.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc1.nsg13_lv_pmos xcomp.xtu2.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc2.nsg13_lv_pmos xcomp.xtu3.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc3.nsg13_lv_pmos xcomp.xtu4.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc4.nsg13_lv_pmos xcomp.xtu5.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc5.nsg13_lv_pmos xcomp.xtu6.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc6.nsg13_lv_pmos xcomp.xtu7.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc7.nsg13_lv_pmos xcomp.xtu8.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc8.nsg13_lv_pmos xcomp.xtu9.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc9.nsg13_lv_pmos xcomp.xtu10.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc10.nsg13_lv_pmos xcomp.xtu11.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc11.nsg13_lv_pmos xcomp.xtu12.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc12.nsg13_lv_pmos xcomp.xtu13.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc13.nsg13_lv_pmos xcomp.xtu14.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc14.nsg13_lv_pmos xcomp.xtu15.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xtc15.nsg13_lv_pmos xcomp.xm1.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xm2.nsg13_lv_pmos xcomp.xi1u0.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xi1c0.nsg13_lv_pmos xcomp.xi1u1.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xi1c1.nsg13_lv_pmos xcomp.xi2u0.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xi2c0.nsg13_lv_pmos xcomp.xi2u1.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xi2c1.nsg13_lv_pmos xcomp.xi2u2.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xi2c2.nsg13_lv_pmos xcomp.xi2u3.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xi2c3.nsg13_lv_pmos xcomp.xc4u0.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xc4c0.nsg13_lv_pmos xcomp.xc4u1.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xc4c1.nsg13_lv_pmos xcomp.xc4u2.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xc4c2.nsg13_lv_pmos xcomp.xc4u3.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xc4c3.nsg13_lv_pmos xcomp.xc3u0.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xc3c0.nsg13_lv_pmos xcomp.xc3u1.nsg13_lv_pmos )
-set devs = ( $devs xcomp.xc3c1.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xlk.nsg13_lv_pmos xcomp.xlb0.nsg13_lv_pmos xcomp.xlb1.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xlb2.nsg13_lv_pmos xcomp.xlb3.nsg13_lv_pmos xcomp.xtu0.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtc0.nsg13_lv_pmos xcomp.xtu1.nsg13_lv_pmos xcomp.xtc1.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtu2.nsg13_lv_pmos xcomp.xtc2.nsg13_lv_pmos xcomp.xtu3.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtc3.nsg13_lv_pmos xcomp.xtu4.nsg13_lv_pmos xcomp.xtc4.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtu5.nsg13_lv_pmos xcomp.xtc5.nsg13_lv_pmos xcomp.xtu6.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtc6.nsg13_lv_pmos xcomp.xtu7.nsg13_lv_pmos xcomp.xtc7.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtu8.nsg13_lv_pmos xcomp.xtc8.nsg13_lv_pmos xcomp.xtu9.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtc9.nsg13_lv_pmos xcomp.xtu10.nsg13_lv_pmos xcomp.xtc10.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtu11.nsg13_lv_pmos xcomp.xtc11.nsg13_lv_pmos xcomp.xtu12.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtc12.nsg13_lv_pmos xcomp.xtu13.nsg13_lv_pmos xcomp.xtc13.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtu14.nsg13_lv_pmos xcomp.xtc14.nsg13_lv_pmos xcomp.xtu15.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xtc15.nsg13_lv_pmos xcomp.xm1.nsg13_lv_pmos xcomp.xm2.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xi1u0.nsg13_lv_pmos xcomp.xi1c0.nsg13_lv_pmos xcomp.xi1u1.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xi1c1.nsg13_lv_pmos xcomp.xi2u0.nsg13_lv_pmos xcomp.xi2c0.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xi2u1.nsg13_lv_pmos xcomp.xi2c1.nsg13_lv_pmos xcomp.xi2u2.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xi2c2.nsg13_lv_pmos xcomp.xi2u3.nsg13_lv_pmos xcomp.xi2c3.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xc4u0.nsg13_lv_pmos xcomp.xc4c0.nsg13_lv_pmos xcomp.xc4u1.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xc4c1.nsg13_lv_pmos xcomp.xc4u2.nsg13_lv_pmos xcomp.xc4c2.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xc4u3.nsg13_lv_pmos xcomp.xc4c3.nsg13_lv_pmos xcomp.xc3u0.nsg13_lv_pmos )
+set devs = ( $devs xcomp.xc3c0.nsg13_lv_pmos xcomp.xc3u1.nsg13_lv_pmos xcomp.xc3c1.nsg13_lv_pmos )
 * comparator: load, inverter pull-downs
-set devs = ( $devs xcomp.xml1.nsg13_lv_nmos xcomp.xml2.nsg13_lv_nmos )
-set devs = ( $devs xcomp.xi1n.nsg13_lv_nmos xcomp.xi2n.nsg13_lv_nmos )
+set devs = ( $devs xcomp.xml1.nsg13_lv_nmos xcomp.xml2.nsg13_lv_nmos xcomp.xi1n.nsg13_lv_nmos )
+set devs = ( $devs xcomp.xi2n.nsg13_lv_nmos )
 foreach d $devs
   set dd = $d
   unlet m

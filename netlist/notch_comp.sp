@@ -1,6 +1,6 @@
 .subckt notch_comp vdda vss inp inn cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip
 * ---- local cascode bias: weak diode on the ibc sink ----
-xlk vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ S = 1/16: unit mains keep VSD about 0.2 V
+xlk vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=9u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ S = 1/18: unit mains keep VSD 0.18-0.24 V, 55 mV or more above VDsat
 * 2 pF holds vbpc against trip's edge: the Cgd of inverter 2's cascodes kicked it by 30 mV, the tail
 * and trim currents followed at slow, 0 C, and trip fell back on a slow input (chatter)
 xcbc vbpc vss cap_cmim w=36u l=36u
@@ -43,15 +43,14 @@ xs2a inn cal_p s2m vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=
 xs2b s2m cal_p gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 *
 * ---- regular runs below, up to the steering, typed out by netlist/notch_comp_regular.py ----
-* ---- local bias: unit diodes on the ibp sink, vbp at their cascodes' drains ----
-xlb0 lbx0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 1
-xlc0 vbp vbpc lbx0 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xlb1 lbx1 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 2
-xlc1 vbp vbpc lbx1 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xlb2 lbx2 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 3
-xlc2 vbp vbpc lbx2 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xlb3 lbx3 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 4
-xlc3 vbp vbpc lbx3 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* ---- local bias: unit diodes on the ibp sink ----
+* no cascodes: a diode main at VSD = VSG and its cascode both saturated need about 0.37 V at
+* ff, 100 C, where the unit's VSG is 0.27 V; the copies, cascoded at a fixed VSD, carry a few %
+* less than the diodes at every supply
+xlb0 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 1
+xlb1 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 2
+xlb2 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 3
+xlb3 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 4
 *
 * ---- tail: two halves of 8 unit copies ----
 xtu0 tx0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ ts1 copy 1
@@ -132,7 +131,7 @@ xc3u0 c3x0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u 
 xc3c0 l3 vbpc c3x0 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xc3u1 c3x1 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ l3 copy 2
 xc3c1 l3 vbpc c3x1 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* ---- trim cells: l2 = Iref, l1, l0 = I_lsb = Iref/4, lh and the end = Iref/8 ----
+* ---- trim cells: l2 = Iref, l1 = Iref/2, l0 = I_lsb = Iref/4, lh and the end = Iref/8 ----
 * 2 R-2R ladders of unit devices (gates at vbp); each leg splits exactly while the legs end at
 * one potential, here ts1 or ts2 within the Rs drop
 xra0a ram0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ ladder a leg 1

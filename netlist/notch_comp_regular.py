@@ -40,8 +40,12 @@ def unit_copies(main, cas, mid, drain, n, label, first=0):
         o('%s%d %s vbpc %s%d vdda sg13_lv_pmos %s' % (cas, i, drain, mid, i, C))
 
 
-o('* ---- local bias: unit diodes on the ibp sink, vbp at their cascodes\' drains ----')
-unit_copies('xlb', 'xlc', 'lbx', 'vbp', P['NB'], 'diode %d')
+o('* ---- local bias: unit diodes on the ibp sink ----')
+o('* no cascodes: a diode main at VSD = VSG and its cascode both saturated need about 0.37 V at')
+o('* ff, 100 C, where the unit\'s VSG is 0.27 V; the copies, cascoded at a fixed VSD, carry a few %')
+o('* less than the diodes at every supply')
+for i in range(P['NB']):
+    o('xlb%d vbp vbp vdda vdda sg13_lv_pmos %s $ diode %d' % (i, U, i + 1))
 o('*')
 o('* ---- tail: two halves of %d unit copies ----' % P['NT'])
 unit_copies('xtu', 'xtc', 'tx', 'ts1', P['NT'], 'ts1 copy %d')
@@ -78,7 +82,7 @@ o('*')
 o('* ---- trim cells: l4 = 4 Iref, l3 = 2 Iref ----')
 unit_copies('xc4u', 'xc4c', 'c4x', 'l4', P['N4'], 'l4 copy %d')
 unit_copies('xc3u', 'xc3c', 'c3x', 'l3', P['N3'], 'l3 copy %d')
-o('* ---- trim cells: l2 = Iref, l1, l0 = I_lsb = Iref/4, lh and the end = Iref/8 ----')
+o('* ---- trim cells: l2 = Iref, l1 = Iref/2, l0 = I_lsb = Iref/4, lh and the end = Iref/8 ----')
 o('* %d R-2R ladders of unit devices (gates at vbp); each leg splits exactly while the legs end at' % P['NL'])
 o('* one potential, here ts1 or ts2 within the Rs drop')
 legs = ['l2', 'l1', 'l0', 'lh']
