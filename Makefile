@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl lint generated demo test signoff pending clean crossings records layout layout-parallel plot rules offset-supply pulse-cref \
         pytest logic flow model model-records datasheet plots \
-        record-ramp record-ramp-early record-late record-dip record-dip-conv
+        record-ramp record-ramp-early record-late record-dip record-dip-conv headroom
 
 all: rtl
 
@@ -62,6 +62,13 @@ layout-parallel:
 	done
 	echo "layout-parallel: four builds at once, all succeeded, four equal GDS files"
 
+# VDS - VDsat of every device meant to be saturated, core and comparator, on the schematic at the
+# corners of tests/cases/headroom.toml and 0, 50, 100 C: the least margin of each and where
+# (build/headroom/table.md, recorded in doc/crossings.md). Fails when a device cannot be read or
+# one is below 50 mV.
+headroom:
+	python3 bench/headroom.py build/headroom
+
 # Verilator and Yosys (read_slang) must read the logic without complaint.
 lint: $(RTL)
 	mkdir -p build/rtl
@@ -95,9 +102,9 @@ pending:
 	echo "== signoff/pending: what is not met or not built yet"
 	cat signoff/pending
 
-# The model's tests and the logic bench's parser tests (pytest).
+# The model's tests, the headroom script's and the logic bench's parser tests (pytest).
 pytest:
-	python3 -m pytest -q -p no:cacheprovider tests/test_model.py tb/test_logic_bench.py
+	python3 -m pytest -q -p no:cacheprovider tests/test_model.py tests/test_headroom.py tb/test_logic_bench.py
 
 # The logic's bench around its timing model and the reset test, into build/logic (signoff runs the
 # same command as the bench logic).

@@ -33,7 +33,9 @@ xbt4 trim4 t4s vddd 0 sg13g2_buf_1
 xc vddc 0 inp vref cal trim0 trim1 trim2 trim3 trim4 ibp ibc trip notch_comp
 xl tl trip vddd 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12
+* KLU: with the default solver the op at slow, 0 C (each threshold sweep starts from one) failed
+* gmin and source stepping and its transient at node ibp after the comparator's bias changed
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 rshunt=1e12 klu
 
 .control
 set num_threads=1
