@@ -45,8 +45,8 @@ xs2b s2m cal_p gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1
 * ---- regular runs below, up to the steering, typed out by netlist/notch_comp_regular.py ----
 * ---- local bias: unit diodes on the ibp sink ----
 * no cascodes: a diode main at VSD = VSG and its cascode both saturated need about 0.37 V at
-* ff, 100 C, where the unit's VSG is 0.27 V; the copies, cascoded at a fixed VSD, carry a few %
-* less than the diodes at every supply
+* ff, 100 C, where the unit's VSG is 0.27 V; the copies, cascoded at a fixed VSD, keep one
+* ratio to the diodes at every supply
 xlb0 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 1
 xlb1 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 2
 xlb2 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 3

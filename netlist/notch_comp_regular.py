@@ -42,8 +42,8 @@ def unit_copies(main, cas, mid, drain, n, label, first=0):
 
 o('* ---- local bias: unit diodes on the ibp sink ----')
 o('* no cascodes: a diode main at VSD = VSG and its cascode both saturated need about 0.37 V at')
-o('* ff, 100 C, where the unit\'s VSG is 0.27 V; the copies, cascoded at a fixed VSD, carry a few %')
-o('* less than the diodes at every supply')
+o('* ff, 100 C, where the unit\'s VSG is 0.27 V; the copies, cascoded at a fixed VSD, keep one')
+o('* ratio to the diodes at every supply')
 for i in range(P['NB']):
     o('xlb%d vbp vbp vdda vdda sg13_lv_pmos %s $ diode %d' % (i, U, i + 1))
 o('*')

@@ -88,6 +88,94 @@ conversion bench at 13 corners, 1-3 of about 140 conversions a sweep stop on "ti
 at a node held at a rail (run, start, cal, or a bench buffer's inner node) when a logic edge kicks
 it, whatever the solver settings; see doc/failures.md.
 
+## Headroom
+
+`make headroom` runs bench/headroom.sp on the schematic (`signoff sim ... --schematic`, so that
+every device can be probed) at the five corners of `tests/cases/headroom.toml` and at 0, 50 and
+100 C each: 15 runs. The corners are the specification's three (tt 1.2 V, ss 1.08 V, ff 1.32 V
+with their passives) and the skewed processes at the supply end where each has least headroom
+(sf at 1.08 V, fs at 1.32 V, typical passives). In each run the core charges Cref with the ramp
+held at Vref (the end of a ramp) and the comparator sits at its threshold at code 16 in
+conversion. The run prints VDS - VDsat (PSP's vsat), VDS and VDsat of each kit device's inner
+instance. The script fails when a device gives no value, when a run did not reach the threshold,
+or when a margin is below 50 mV. The table gives each device's least margin and where; copies of
+one device share a row with their worst member.
+
+Not listed, because they are not meant to be saturated: switches and logic, the comparator's
+R-2R ladders (their split is exact at any VDS while the legs end at one potential), the core's
+triode device XN1, the always-on XPon (its current follows vdda on purpose), the start-up devices
+(off once started) and both sides of the bias-good and supply-level current comparators (one side
+is in triode once the decision is taken), except the supply level's input branch, which must be
+saturated above its level.
+
+Run on 2026-12-24 on the netlists of this change (comparator without local diode cascodes, cascode
+bias diode l=9u). 108 devices read in 15 runs, 39 below 50 mV (in bold):
+
+| device | least VDS - VDsat (mV) | VDS (mV) | VDsat (mV) | where | copy |
+|---|---|---|---|---|---|
+| xcore.xp3 | 51 | 170 | 119 | hr_fast, 0 C |  |
+| xcore.xp3c | **-49** | 90 | 138 | hr_fast, 100 C |  |
+| xcore.xp1a | 52 | 171 | 119 | hr_fast, 0 C |  |
+| xcore.xp1ac | 241 | 377 | 136 | hr_slow, 100 C |  |
+| xcore.xp1b | 52 | 171 | 119 | hr_fast, 0 C |  |
+| xcore.xp1bc | 241 | 377 | 136 | hr_slow, 100 C |  |
+| xcore.xp4 | 52 | 171 | 119 | hr_fast, 0 C |  |
+| xcore.xp4c | 205 | 307 | 102 | hr_slow, 0 C |  |
+| xcore.xpb | 245 | 502 | 257 | hr_fast, 100 C |  |
+| xcore.xpr | 52 | 171 | 119 | hr_fast, 0 C |  |
+| xcore.xprc | 328 | 429 | 102 | hr_slow, 0 C |  |
+| xcore.xpl | **-26** | 93 | 119 | hr_slow, 0 C |  |
+| xcore.xplc | **-129** | 8 | 137 | hr_slow, 0 C |  |
+| xcore.xplr | 242 | 419 | 177 | hr_fast, 100 C |  |
+| xcore.xpn | 52 | 171 | 119 | hr_fast, 0 C |  |
+| xcore.xpnc | 205 | 307 | 102 | hr_slow, 0 C |  |
+| xcore.xpch | 52 | 171 | 119 | hr_fast, 0 C |  |
+| xcore.xpchc | 306 | 408 | 102 | hr_slow, 0 C |  |
+| xcore.xn2 | 92 | 306 | 214 | hr_fast, 100 C |  |
+| xcore.xn4 | **-37** | 104 | 141 | hr_fast, 100 C |  |
+| xcore.xn3 | 108 | 241 | 133 | hr_fast, 100 C |  |
+| xcore.xn4c | 55 | 231 | 176 | hr_fast, 100 C |  |
+| xcore.xn3c | 122 | 220 | 99 | hr_slow, 0 C |  |
+| xcore.xnb | **-31** | 110 | 141 | hr_fast, 100 C |  |
+| xcore.xnbc | 100 | 230 | 130 | hr_slow, 0 C |  |
+| xcore.xnr2 | **-48** | 89 | 137 | hr_fast, 100 C |  |
+| xcore.xnr1 | **-58** | 79 | 137 | hr_fast, 100 C |  |
+| xcore.xnd0 | **-17** | 126 | 143 | hr_fast, 100 C |  |
+| xcore.xnl | **-37** | 104 | 141 | hr_fast, 100 C |  |
+| xcore.xnbdc | 55 | 231 | 176 | hr_fast, 100 C |  |
+| xcore.xnbd | **-37** | 104 | 141 | hr_fast, 100 C |  |
+| xcore.xni1-xni5 | **-31** | 110 | 141 | hr_fast, 100 C | xcore.xni5 |
+| xcore.xni1c-xni5c | 86 | 216 | 130 | hr_slow, 0 C | xcore.xni5c |
+| xcomp.xlk | 252 | 520 | 268 | hr_fast, 100 C |  |
+| xcomp.xlb0-xlb3 | 159 | 316 | 157 | hr_fast, 100 C | xcomp.xlb0 |
+| xcomp.xtu0-xtu15 | 57 | 176 | 119 | hr_slow, 0 C | xcomp.xtu0 |
+| xcomp.xtc0-xtc15 | **-65** | 40 | 105 | hr_slow, 0 C | xcomp.xtc0 |
+| xcomp.xm1-xm2 | 80 | 215 | 135 | hr_fast, 100 C | xcomp.xm1 |
+| xcomp.xi1u0-xi1u1 | 59 | 179 | 120 | hr_fast, 0 C | xcomp.xi1u0 |
+| xcomp.xi1c0-xi1c1 | 349 | 485 | 136 | hr_slow, 100 C | xcomp.xi1c0 |
+| xcomp.xi2u0-xi2u3 | 59 | 178 | 120 | hr_fast, 0 C | xcomp.xi2u0 |
+| xcomp.xi2c0-xi2c3 | 168 | 304 | 136 | hr_slow, 100 C | xcomp.xi2c0 |
+| xcomp.xc4u0-xc4u3 | 54 | 173 | 119 | hr_slow, 0 C | xcomp.xc4u0 |
+| xcomp.xc4c0-xc4c3 | **-71** | 34 | 106 | hr_slow, 0 C | xcomp.xc4c0 |
+| xcomp.xc3u0-xc3u1 | 55 | 175 | 119 | hr_slow, 0 C | xcomp.xc3u0 |
+| xcomp.xc3c0-xc3c1 | **-68** | 37 | 105 | hr_slow, 0 C | xcomp.xc3c0 |
+| xcomp.xml1-xml2 | **18** | 167 | 149 | hr_fast, 100 C | xcomp.xml2 |
+| xcomp.xi1n | 77 | 226 | 148 | hr_fast, 100 C |  |
+| xcomp.xi2n | 379 | 540 | 161 | hr_sf_low, 100 C |  |
+
+What misses, and why:
+
+- Comparator tail and trim cascodes at slow (0 and 50 C) and sf, 1.08 V, 0 C. The tail's drain is
+  at Vref + VSG of the pair (0.864 V at slow, 0 C), which leaves 0.216 V against about 0.315 V for
+  a saturated main and cascode with 50 mV each. The mains keep their margin and the tail and
+  step rows hold. The design failures (notch_comp) give the attempts without a cascode.
+- Comparator load at ff, 1.32 V, 100 C: the pair's VSD and the load's VGS share 383 mV, about
+  1 mV short of both margins; longer loads trade one for the other.
+- Core: XP3c at ff, 100 C (VDS 90 mV); the weak-inversion
+  diodes and copies at ff, 100 C (XN4, XNb, XNr1, XNr2, XNd0, XNl, XNbd and the comparator bias
+  sinks XNi1-XNi5 with VDS 79-126 mV against VDsat 137-143 mV); the supply level's input branch
+  XPl/XPlc at slow, 0 C (1.08 V is just above the level where bgood rises, 1.04 V at most).
+
 ## Recorded system runs
 
 `make records` (or one of `make record-ramp`, `record-ramp-early`, `record-late`, `record-dip`,

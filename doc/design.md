@@ -42,9 +42,11 @@ after a 1 µs ramp was 2.1-2.7% off at slow. Now vbp and vbpc drive only the cor
 one cascoded pMOS unit copy of Iref feeds an nMOS diode (w = 4 µm, l = 6 µm, the N4 geometry) whose
 gate drives four equal nMOS copies (ibp, 4·Iref) and one more (ibc, 1·Iref). That diode node is
 outside the generator's loop and settles in about 0.3 µs (five 24 µm² gates against one unit's gm
-at 150 nA). In the comparator, ibp sinks from four parallel unit pMOS diodes (vbp_l, each taken at
-its cascode's drain as in the core's N3 branch) and ibc from a weak pMOS diode (w = 0.5 µm,
-l = 8 µm) that sets vbpc_l about 0.2 V below the unit cascode's VSG. The local node vbp_l carries
+at 150 nA). In the comparator, ibp sinks from four parallel unit pMOS diodes (vbp_l, without cascodes,
+because a diode main and its cascode cannot both stay saturated at ff, 100 C) and ibc from a weak
+pMOS diode (w = 0.5 µm, l = 9 µm) that sets vbpc_l so that the copies' mains keep VSD 0.18-0.24 V.
+A 2 pF cmim holds vbpc_l against trip's edge, which otherwise kicked it by 30 mV through inverter
+2's cascodes and made trip chatter on a slow input at slow, 0 C. The local node vbp_l carries
 the comparator's hundred gates (about 8 pF) against four units' gm (about 18 µS): τ ≈ 0.45 µs, so
 it is settled well inside the logic's 5.12 µs settling time. The start-up row is designed for
 ≤ 0.5% with the real comparator as the load.
@@ -90,8 +92,9 @@ A half cell moves from ts1 to ts2 while cal is high, so the search runs half a s
 residual in conversion is ±½ step.
 
 At ss, 0 C, 1.08 V with inn = 474 mV the pair's VSG is 0.39 V, which leaves 0.22 V for the tail:
-the cascode is nearly in triode, but the main device keeps the local diode's VSD, so the tail copy
-and the step stay within 0.6% and 0.8% of their 1.32 V values.
+the cascode is in triode (VSD 40 mV), but the main device keeps its VSD, so the tail copy and the
+step stay within 0.6% and 0.8% of their 1.32 V values. A saturated main and cascode would need
+about 0.315 V there (Crossings and recorded runs, section Headroom).
 
 **Timing.** T_BIT = 256 clocks rests on the decision time at 0.2 mV overdrive from saturation at
 the slow corner; the delay at the ramp's slope is ≤ 200 ns (target 100 ns) and changes ≤ 10 ns

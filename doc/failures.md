@@ -89,6 +89,41 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   Fix: rshunt = 1e12 in the comparator bench (1 pA a volt against 150 nA branches); all ops converge at
   the three corners and the figures move by less than 0.01 %.
 
+- **Trip chattered on the offset bench's slow triangle at slow, 0 C.** After its first rise trip fell
+  again 0.11-0.24 us later and rose again, while the 0.5 mV/us input still rose, so the bench
+  averaged two crossings on one side. The waveforms showed the cause in the comparator: trip's
+  edge, through the Cgd of inverter 2's cascodes, kicked the shared cascode bias vbpc by +32 mV.
+  At slow the tail and trim cascodes sit out of saturation (their VSD is 40-50 mV), so the tail
+  and cell currents followed vbpc, ts1/ts2 fell by 1.7 mV and o1 dropped 10 mV back through
+  inverter 1's threshold. With the trim code fixed and the input ramped at 0.5 mV/us it chattered
+  in 11 of 15 cases (codes 10-22, three fixed seeds, up to 11 edges). Fix: a 2 pF cmim from vbpc
+  to vss (the kick is 5 mV, one edge in all 15 cases; 1 pF also gave one edge). It goes to vss so
+  that vbpc starts low and its diode charges it quickly at power-up.
+- **The local bias diodes' cascodes out of saturation at every hot corner.** A diode main at
+  VSD = VSG and its cascode need about 0.37 V together at ff, 100 C, where the unit's VSG is
+  0.27 V (cascodes 36 mV short). Fix: the diodes have no cascodes. The copies keep their cascodes
+  at a fixed VSD, so their ratio to the diodes does not change with the supply (tail and step at
+  1.08 V stay 99.2-99.6 % of their 1.32 V values).
+- **Unit mains 45-47 mV above VDsat at ff, 1.32 V, 0 C.** Fix: the cascode bias diode l=9u
+  (was 8u); the mains keep VSD 0.18-0.24 V, 55 mV or more above VDsat.
+- **Tail and trim cascodes out of saturation at slow and sf, 1.08 V, 0 C (open).** The tail's
+  drain sits at Vref + VSG of the pair (0.864 V at slow, 0 C), so 0.216 V is left at 1.08 V,
+  while a saturated main and a saturated cascode need VDsat 0.12 V + 0.095 V (PSP's floor for a
+  wide cascode at 0 C) + 2 x 50 mV = 0.315 V. Tried in single-device runs at ss, 0 C (a unit
+  copy against a diode, VSD 0.21 V at 1.08 V against 0.45 V at 1.32 V): without a cascode the
+  unit's current at 1.08 V is 98.4 % of its 1.32 V value, against the comparator rows' 99 %; longer
+  mains reach 98.9 % (2u/8u), 99.05 % (8u/8u), 99.25 % (4u/16u) and 99.37 % (16u/16u), at 4 to 32
+  times the unit's gate area on vbp, whose settling the comp_bias row bounds. A cascode bias of
+  the comparator's own cannot help, since the sum above does not fit. The cascodes stay, in
+  triode at slow (VSD 34-40 mV at 0 C), with the tail and trim rows met; the headroom run lists them.
+- **Load and pair at ff, 1.32 V, 100 C (open).** The pair's VSD and the load diode's VGS add up to
+  ts (383 mV); the pair needs VDsat 135 mV + 50 mV and the load 149 mV + 50 mV. Longer loads trade
+  one for the other (l = 1.5, 2, 2.5 um: pair 80, 70, 60 mV, load 21, 27, 32 mV above VDsat).
+- **The comparator bench's op at slow failed after these changes.** Gmin and source stepping and
+  the transient op stopped on "timestep too small" at node ibp at the start of a threshold sweep
+  (also with the cap and the restored cal_n alone); more gmin and source steps failed at 18 ops of
+  the run, node sets made it worse. Fix: the comparator bench solves with KLU (no .noise there).
+
 ## notch_ctrl, notch_pulse and the co-simulation
 
 - **d_cosim hung at the first output change with a 39-bit output vector.** ngspice spun at t = 0.
@@ -144,6 +179,13 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   other change, so the cause is not established. The benches now use one setting everywhere (gear,
   reltol 1e-4, default tolerances, in bench/convert_fixture.sp and each logic deck); the stall stays
   open and shows as a run that gives no value, never as a passing figure.
+- **The offset bench averaged two crossings on one side of its triangle** when trip chattered
+  (see notch_comp). Fix: it counts trip's edges on each side of each triangle's peak, prints them
+  (offset.edges_max, its own row) and gives no threshold unless each side has exactly one edge;
+  after the trim it reads the last rise and the last fall.
+- **The stall at a rail-held node, mechanism at cal.** The comparator's ramp switches now take
+  their gates from a restored cal_n (a third inverter on vdda), so the ramp's fall no longer moves
+  the weak entry node. Not yet run over the conversion sweeps that showed 1-3 stalls in 140.
 - **A 1 ms supply ramp with the logic running took over 15 min of CPU.** The d_cosim bridges need
   the analog step to follow the clock (with 1 us steps the host counted 874 for a 10.1 us pulse).
   Fix: the recorded ramp bench stops the clock while the logic has nothing to do (before rst_n or
