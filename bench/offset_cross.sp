@@ -132,10 +132,22 @@ end
 tran 20n 22u 0 10n
 let n = length(time) - 1
 let vh = 0.5*v(vdda)[n]
+
+* trip's edges on each side of the peak (with the delay after it); one each, or no offset
+let s = v(trip) gt vh
+let m = length(s)
+let ds = abs(s[1,m-1] - s[0,m-2])
+let tt = time[1,m-1]
+let e_u = mean(ds*(tt gt 6u)*(tt le 14.3u))*length(ds)
+let e_d = mean(ds*(tt gt 14.3u)*(tt le 22u))*length(ds)
+let edges_max = (e_u + e_d + abs(e_u - e_d))/2
+let single = (e_u eq 1)*(e_d eq 1)
+echo "edges_max = $&edges_max"
+
 let tu = 999
 let td = 999
-meas tran tu when v(trip)=$&vh rise=1 td=6u
-meas tran td when v(trip)=$&vh fall=1 td=6u
+meas tran tu when v(trip)=$&vh rise=last td=6u
+meas tran td when v(trip)=$&vh fall=last td=6u
 meas tran vu find v(trin) at=$&tu
 meas tran vd find v(trin) at=$&td
 * mean of the levels at the rise and at the fall: cancels the delay
@@ -143,6 +155,10 @@ let after_mv = (vu + vd)/2*1e3
 if $ready = 0
   let after_mv = 999
 end
-echo "after_mv = $&after_mv"
+if single
+  echo "after_mv = $&after_mv"
+else
+  echo "no offset: trip crossed $&e_u times before the peak and $&e_d times after it"
+end
 .endc
 .end
