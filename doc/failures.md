@@ -123,6 +123,13 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   the transient op stopped on "timestep too small" at node ibp at the start of a threshold sweep
   (also with the cap and the restored cal_n alone); more gmin and source steps failed at 18 ops of
   the run, node sets made it worse. Fix: the comparator bench solves with KLU (no .noise there).
+  Still open on the same netlists: the startup bench's reference op at slow, 27 C converged to
+  -228 nA while its transient settled at 155.7 nA (settle_err_pct printed 100), and one threshold
+  sweep of the level bench at typical, 0 C failed (that run gave no value). Both ran clean on the
+  previous comparator. KLU, or the bias diode at l=8u, made the startup op converge in a rerun of
+  that one case; which threshold sweep of the level bench fails moves with any change of the
+  netlist (the cap or the restored cal_n removed), and the thresholds it does find are within
+  0.22 mV of their 1.2 V values.
 
 ## notch_ctrl, notch_pulse and the co-simulation
 
