@@ -34,10 +34,10 @@ let s = v(trip) gt vh
 let m = length(s)
 let ds = abs(s[1,m-1] - s[0,m-2])
 let tt = time[1,m-1]
-let e_u1 = mean(ds*(tt gt 6u)*(tt le 16.3u))*length(ds)
-let e_d1 = mean(ds*(tt gt 16.3u)*(tt le 27u))*length(ds)
-let e_u2 = mean(ds*(tt gt 47u)*(tt le 63.3u))*length(ds)
-let e_d2 = mean(ds*(tt gt 63.3u)*(tt le 80u))*length(ds)
+let e_u1 = floor(mean(ds*(tt gt 6u)*(tt le 16.3u))*length(ds) + 0.5)
+let e_d1 = floor(mean(ds*(tt gt 16.3u)*(tt le 27u))*length(ds) + 0.5)
+let e_u2 = floor(mean(ds*(tt gt 47u)*(tt le 63.3u))*length(ds) + 0.5)
+let e_d2 = floor(mean(ds*(tt gt 63.3u)*(tt le 80u))*length(ds) + 0.5)
 let hi1 = (e_u1 + e_d1 + abs(e_u1 - e_d1))/2
 let hi2 = (e_u2 + e_d2 + abs(e_u2 - e_d2))/2
 let lo1 = (e_u1 + e_d1 - abs(e_u1 - e_d1))/2

@@ -138,8 +138,8 @@ let s = v(trip) gt vh
 let m = length(s)
 let ds = abs(s[1,m-1] - s[0,m-2])
 let tt = time[1,m-1]
-let e_u = mean(ds*(tt gt 6u)*(tt le 14.3u))*length(ds)
-let e_d = mean(ds*(tt gt 14.3u)*(tt le 22u))*length(ds)
+let e_u = floor(mean(ds*(tt gt 6u)*(tt le 14.3u))*length(ds) + 0.5)
+let e_d = floor(mean(ds*(tt gt 14.3u)*(tt le 22u))*length(ds) + 0.5)
 let edges_max = (e_u + e_d + abs(e_u - e_d))/2
 let single = (e_u eq 1)*(e_d eq 1)
 echo "edges_max = $&edges_max"
