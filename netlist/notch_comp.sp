@@ -1,12 +1,19 @@
 .subckt notch_comp vdda vss inp inn cal trim0 trim1 trim2 trim3 trim4 vbp vbpc trip
 * ---- local cascode bias: weak diode on the ibc sink ----
-xlk vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ S = 1/16: unit mains keep VSD about 0.2 V
+xlk vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=9u ad=0.15p as=0.15p pd=1.6u ps=1.6u $ S = 1/18: unit mains keep VSD 0.18-0.24 V, 55 mV or more above VDsat
+* 2 pF holds vbpc against trip's edge: the Cgd of inverter 2's cascodes kicked it by 30 mV, the tail
+* and trim currents followed at slow, 0 C, and trip fell back on a slow input (chatter)
+xcbc vbpc vss cap_cmim w=36u l=36u
 *
 * ---- digital inputs onto vdda, with complements ----
 xpi_cal cal_n cal vdda vdda sg13_lv_pmos w=0.15u l=1u ad=0.045p as=0.045p pd=0.9u ps=0.9u $ weak pull-up: little leak while vddd < vdda
 xni_cal cal_n cal vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xpo_cal cal_p cal_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xno_cal cal_p cal_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* cal_n restored for the switches: the ramp's fall through their gates moved the weak cal_n and
+* kicked cal across 0 V (solver stalls at the rail-held node)
+xpr_cal cal_r cal_p vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xnr_cal cal_r cal_p vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 xpi_t0 t0_n trim0 vdda vdda sg13_lv_pmos w=0.15u l=1u ad=0.045p as=0.045p pd=0.9u ps=0.9u $ weak pull-up: little leak while vddd < vdda
 xni_t0 t0_n trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xpo_t0 t0_p t0_n vdda vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
@@ -30,21 +37,20 @@ xno_t4 t4_p t4_n vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.045p as=0.045p pd=0.9
 *
 * ---- input switches: gp on inp in conversion, on inn while cal is high ----
 * two minimum-L nMOS in series each way cut the off-leakage between ramp and Vref at ff, 100 C
-xs1a inp cal_n s1m vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-xs1b s1m cal_n gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xs1a inp cal_r s1m vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xs1b s1m cal_r gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xs2a inn cal_p s2m vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xs2b s2m cal_p gp vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 *
 * ---- regular runs below, up to the steering, typed out by netlist/notch_comp_regular.py ----
-* ---- local bias: unit diodes on the ibp sink, vbp at their cascodes' drains ----
-xlb0 lbx0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 1
-xlc0 vbp vbpc lbx0 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xlb1 lbx1 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 2
-xlc1 vbp vbpc lbx1 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xlb2 lbx2 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 3
-xlc2 vbp vbpc lbx2 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xlb3 lbx3 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 4
-xlc3 vbp vbpc lbx3 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* ---- local bias: unit diodes on the ibp sink ----
+* no cascodes: a diode main at VSD = VSG and its cascode both saturated need about 0.37 V at
+* ff, 100 C, where the unit's VSG is 0.27 V; the copies, cascoded at a fixed VSD, keep one
+* ratio to the diodes at every supply
+xlb0 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 1
+xlb1 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 2
+xlb2 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 3
+xlb3 vbp vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ diode 4
 *
 * ---- tail: two halves of 8 unit copies ----
 xtu0 tx0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ ts1 copy 1
@@ -125,7 +131,7 @@ xc3u0 c3x0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u 
 xc3c0 l3 vbpc c3x0 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xc3u1 c3x1 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ l3 copy 2
 xc3c1 l3 vbpc c3x1 vdda sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* ---- trim cells: l2 = Iref, l1, l0 = I_lsb = Iref/4, lh and the end = Iref/8 ----
+* ---- trim cells: l2 = Iref, l1 = Iref/2, l0 = I_lsb = Iref/4, lh and the end = Iref/8 ----
 * 2 R-2R ladders of unit devices (gates at vbp); each leg splits exactly while the legs end at
 * one potential, here ts1 or ts2 within the Rs drop
 xra0a ram0 vbp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u $ ladder a leg 1
@@ -167,7 +173,7 @@ xwt0a ts1 t0_n l0 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=
 xwt0b ts2 t0_p l0 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * half cell on ts1 in conversion, on ts2 while cal is high: the search runs half a step low
 xwha ts1 cal_p lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-xwhb ts2 cal_n lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+xwhb ts2 cal_r lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 *
 * ---- wire between the stages ----
 cw_out1 out1 vss 3f $ 30 um of Metal2 at 0.1 fF/um
