@@ -43,12 +43,14 @@ epu2 pud2 0 vref2 0 1
 * vectors live in their analysis' plot: each result is kept in a variable (set) at once
 * ---- at the corner's own temperature ----
 op
-* the probes hang on the core's inner nets vbp and vbpc: where the netlist has no such nets (a
-* changed or faulted layout) they float, so no figure without a live unit current and vbp where
-* a unit copy can sit
+* the probes hang on the inner nets vbp and vbpc of both cores: where the netlist has no such nets
+* (a changed or faulted layout) they float, so no figure without live unit currents (10 nA to
+* 1 uA; a started core carries 150-190 nA) and vbp where a unit copy can sit
 let vsg_probe = v(vdda) - v(xc.vbp)
-if (vpu#branch lt 10e-9) | (vsg_probe lt 0.15) | (vsg_probe gt 0.9)
-  echo "probe: xc.vbp missing or at a level the core cannot reach (VSG $&vsg_probe V): no figures"
+let ipu = vpu#branch
+let ipu2 = epu2#branch
+if (ipu lt 10e-9) | (ipu gt 1e-6) | (vsg_probe lt 0.15) | (vsg_probe gt 0.9) | (ipu2 lt 10e-9) | (ipu2 gt 1e-6)
+  echo "probe: xc.vbp or xc2.vbp missing or at a level the core cannot reach (VSG $&vsg_probe V, unit currents $&ipu A and $&ipu2 A): no figures"
   quit 1
 end
 let t1 = vpu#branch

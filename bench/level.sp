@@ -31,6 +31,9 @@ xlt trip_l trip vddd 0 sg13g2_inv_1
 xlb bgood_l bgood vddd 0 sg13g2_inv_1
 
 .options method=gear reltol=1e-4 rshunt=1e12
+* the threshold sweeps' operating points sit just where bgood has risen, next to the fold of its
+* hysteresis: a start from bgood high (a port, there under any layout) keeps Newton on that branch
+.nodeset v(bgood)={vdd}
 .save v(bgood) v(vdda) i(vcc) v(trip) v(vref) v(vddd)
 .control
 tran 50n 480u 0 50n

@@ -122,7 +122,7 @@ PMISC = [
     ("tap",),
     # bulk on its own source
     ("well", "pls"), ("tap",),
-    ("m", "XPlr", 0.3, 1.3, "pls", "vref", "pld"),
+    ("m", "XPlr", 0.6, 2.6, "pls", "vref", "pld"),
 ]
 
 # kit cells on vdda, abutted: (cell, {pin: net})

@@ -63,7 +63,7 @@ XPstc vg4 bgn  vbpc vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps
 * margin over the pair. A replica at the pair's own density rose where the trim step had moved.
 XPl  plm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPlc pls  vbpc plm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XPlr pld  vref pls  pls  sg13_lv_pmos w=0.3u l=1.3u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XPlr pld  vref pls  pls  sg13_lv_pmos w=0.6u l=2.6u ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ four times the area of the earlier w=0.3u l=1.3u at the same W/L: half its threshold mismatch
 XNl  pld  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNlm low  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * pull-up of low: 0.85 Iref, and 0.1 Iref more while bgood is low (rise at 0.95 Iref, fall at 0.85)
