@@ -31,14 +31,15 @@ XN3c vbp  vcn  n3d  vss  sg13_lv_nmos w=20u l=1u ad=6p as=6p pd=40.6u ps=40.6u  
 
 * ---- cascode bias vbpc ----
 XNb  nbm  vg4  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNbc vbpc vcn  nbm  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNbc vbpc vcn  nbm  vss  sg13_lv_nmos w=2u l=2.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ S = 0.8, eight times N4c: its lower VGS leaves Nb 62 mV or more above VDsat at ff/100 C (at N4c's size it was 31 mV short)
 XPb  vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1.6u  $ S = 1/16: VSG 0.2 V above the unit cascode's, so each main device keeps VSD about 0.2 V
 
 * ---- Vref (eq. 27 on its own unit copy) ----
 XPr  prm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPrc vref vbpc prm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-* stacked weak-inversion diodes, l=4u: each keeps VGS above 3 phi_t at ff/100 C (l=2u let Vref fall
-* to 70 mV there, out of saturation, and dVref/dT sagged to 1.1 mV/C)
+* stacked weak-inversion diodes, l=4u: at ff/1.32 V/100 C their VGS is least, 79 mV (XNr1) and 89 mV
+* (XNr2), 2.5 and 2.8 phi_t, so Vref is 168 mV there (l=2u let Vref fall to 70 mV there, out of
+* saturation, and dVref/dT sagged to 1.1 mV/C)
 XNr2 vref vref vr1  vss  sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
 XNr1 vr1  vr1  vss  vss  sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
 XCv  vref vss cap_cmim w=25.8u l=25.8u  $ holds Vref against the comparator's kickback (tau about 0.5 us)
@@ -95,15 +96,15 @@ XPnc vnbc vbpc pnm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u 
 XNbdc vnbc vnbc vnb vss sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XNbd vnb  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi1 ni1  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi1c ibp vnbc ni1  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi1c ibp vnbc ni1  vss  sg13_lv_nmos w=2u l=2.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ cascodes S = 0.8, eight times Nbdc: the sinks keep 62 mV or more above VDsat at ff/100 C, the cascodes 69 mV at ss/1.08 V/0 C
 XNi2 ni2  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi2c ibp vnbc ni2  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi2c ibp vnbc ni2  vss  sg13_lv_nmos w=2u l=2.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XNi3 ni3  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi3c ibp vnbc ni3  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi3c ibp vnbc ni3  vss  sg13_lv_nmos w=2u l=2.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XNi4 ni4  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi4c ibp vnbc ni4  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi4c ibp vnbc ni4  vss  sg13_lv_nmos w=2u l=2.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XNi5 ni5  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XNi5c ibc vnbc ni5  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XNi5c ibc vnbc ni5  vss  sg13_lv_nmos w=2u l=2.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * ---- charging path ----
 XPch pchm vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
