@@ -52,6 +52,25 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   0.2 Iref; bgood rises at 0.87-1.03 V and the threshold there is within 0.25 mV of the one at 1.2 V.
 - **Ramp leakage 0.36% of Iref at fast, 100 C.** Fix: the reset switch and the off steering device
   are two minimum-L devices in series each (0.22%).
+- **The comparator's bias sinks below VDsat at ff/100 C (R5-3).** Schematic operating points at
+  five corners over 0-100 C: at ff, 1.32 V, 100 C Ni1-Ni5 (w=4u l=6u, VGS 104 mV, weak inversion)
+  had VDS 110 mV against VDsat 141 mV, 29 mV short, and so had their diode Nbd at VDS = VGS. First
+  fix tried: cascodes eight times stronger (w=2u l=2.5u): the sinks rose 62 mV above VDsat, but at a
+  VDS above Nbd's the copies carried 3.5-10% more than Nbd (4.6% at typical): the kit's lv nMOS
+  leaves a long device's current far from flat in VDS. Fix: Nbd and the sinks w=2u l=12u, nearer
+  strong inversion, at Nbd's own VDS: 23 mV or more above VDsat at every corner, the copies within
+  0.3% of Nbd (0.2-1.5% before). Still short of a 50 mV margin at ff/100 C (23 mV), at fs/100 C
+  (34 mV) and typical/100 C (47 mV); ibc's cascode keeps 49 mV at ss, 1.08 V, 0 C. Nb, the cascode
+  bias's sink, is N4's copy at N4's VDS (31 mV short at ff/100 C, within 1.5% of N4) and is left.
+- **P3c, the diode branch's cascode, below VDsat at 100 C (R5-3, open).** 58 mV short at ff, 1.32 V,
+  100 C; 30 mV at sf, 1.08 V, 100 C; 8 mV at typical, 100 C. Cause: the unit main's VSG (308 mV at
+  ff/100 C) is less than the main's and the cascode's VDsat together (156 + 138 mV), and the cascode
+  bias's shift grows with temperature (the mains' VSD is 178 mV at 0 C, 230 mV at 100 C). What it
+  costs: P3's VSD stays within 6.1 mV of its copies' and the copies' currents within 0.06% of the
+  diode's (ff/100 C). Tried and dropped: all unit mains l=8u (P3c 11 mV short at ff/100 C, the mains
+  only 38-40 mV above VDsat at ff/0 C); a weaker P3c, w=1u l=2u (P3 20 mV above, P3c still 28 mV
+  short); P3 as a plain diode (the loop lost its operating point: Iref 83 nA, N3 in triode). A change
+  of the mirror's architecture is left to the lead's review.
 
 ## notch_comp
 
@@ -149,6 +168,12 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   Fix: the recorded ramp bench stops the clock while the logic has nothing to do (before rst_n or
   bgood, and in ready with conv low), makes each rising clock edge an analog breakpoint while it
   runs, and stops after the judged conversion: 50-90 s a run.
+- **The start-up fault moved nothing in the simulated core (R5-2).** It patched the schematic alone,
+  while the sign-off simulates the core extracted from its layout; the startup row failed only on
+  "nodeset on non-existent node" for the bench's probes on vbp and vbpc. Fix: the slip is drawn in
+  the layout script too and built; the startup bench reads Iref as the current that the core's ibc
+  port sinks, and keeps no probe or nodeset on the core's inner nets. Under the fault, at slow, 0 C,
+  Iref was 0.14 nA 5 us after the ramp against 154 nA started, and bgood rose at 20.8 us.
 
 ## Layout of notch_core
 
