@@ -56,8 +56,11 @@ let t1 = v(vddd)[0]
 set vdd_d = $&t1
 
 * thresholds at codes 0, 16 and 31, just above the level and at 1.2 V (static sweeps of the +
-* input around Vref); the largest change is the trim's error when it is decided at the level
+* input over Vref +-50 mV, which holds the trim's range and a mismatch sample's offset: +-20 mV left
+* one sample's code-0 threshold outside); the largest change is the trim's error when it is decided
+* at the level. A threshold with no crossing in the sweep leaves no dvth figure.
 set dmax = 0
+set nocross = 0
 foreach code 0 16 31
   alter vth dc = 0
   alter vtl dc = 0
@@ -67,6 +70,7 @@ foreach code 0 16 31
   if $code eq 31
     alter vtl dc = $vdd_d
   end
+  set miss = 0
   foreach k 1 2
     set supply = $v_on
     if $k eq 2
@@ -76,22 +80,34 @@ foreach code 0 16 31
     op
     let t1 = v(vref)
     set vr = $&t1
-    let t1 = v(vref) - 0.02
+    let t1 = v(vref) - 0.05
     set lo = $&t1
-    let t1 = v(vref) + 0.02
+    let t1 = v(vref) + 0.05
     set hi = $&t1
     dc vin $lo $hi 0.05m
     let vh = 0.5*$supply
-    meas dc th when v(trip)=$&vh rise=1
-    let t1 = th - $vr
-    set th$k = $&t1
+    let tr0 = v(trip)[0]
+    if (tr0 lt vh) & (vecmax(v(trip)) gt vh)
+      meas dc th when v(trip)=$&vh rise=1
+      let t1 = th - $vr
+      set th$k = $&t1
+    else
+      echo "code $code at $supply V: trip does not cross within Vref +-50 mV"
+      set miss = 1
+      set nocross = 1
+      set th$k = 0
+    end
   end
-  let d = abs($th1 - $th2)*1e3
-  echo "dvth_code{$code}_mv = $&d"
-  if d gt $dmax
-    set dmax = $&d
+  if $miss eq 0
+    let d = abs($th1 - $th2)*1e3
+    echo "dvth_code{$code}_mv = $&d"
+    if d gt $dmax
+      set dmax = $&d
+    end
   end
 end
-echo "dvth_max_mv = $dmax"
+if $nocross eq 0
+  echo "dvth_max_mv = $dmax"
+end
 .endc
 .end
