@@ -62,6 +62,8 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   0.3% of Nbd (0.2-1.5% before). Still short of a 50 mV margin at ff/100 C (23 mV), at fs/100 C
   (34 mV) and typical/100 C (47 mV); ibc's cascode keeps 49 mV at ss, 1.08 V, 0 C. Nb, the cascode
   bias's sink, is N4's copy at N4's VDS (31 mV short at ff/100 C, within 1.5% of N4) and is left.
+  Cost: the comparator's local bias settles later, 2.5-3.7 us after bgood over the three corners
+  (1.4-2.3 us before), against the 5.12 us that the logic waits.
 - **P3c, the diode branch's cascode, below VDsat at 100 C (R5-3, open).** 58 mV short at ff, 1.32 V,
   100 C; 30 mV at sf, 1.08 V, 100 C; 8 mV at typical, 100 C. Cause: the unit main's VSG (308 mV at
   ff/100 C) is less than the main's and the cascode's VDsat together (156 + 138 mV), and the cascode
@@ -174,6 +176,10 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   the layout script too and built; the startup bench reads Iref as the current that the core's ibc
   port sinks, and keeps no probe or nodeset on the core's inner nets. Under the fault, at slow, 0 C,
   Iref was 0.14 nA 5 us after the ramp against 154 nA started, and bgood rose at 20.8 us.
+- **Two of 30 slow mismatch samples voided the level bench (R5-6).** In samples 7 and 25 the
+  comparator's threshold at code 0 lay outside the static sweep of Vref +-20 mV, so its crossing
+  measure failed and the run stopped on an undefined value. Fix: the sweep covers Vref +-50 mV, and a
+  threshold with no crossing leaves no dvth figure (the run's other figures stand).
 
 ## Layout of notch_core
 
