@@ -63,7 +63,7 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   (34 mV) and typical/100 C (47 mV); ibc's cascode keeps 49 mV at ss, 1.08 V, 0 C. Nb, the cascode
   bias's sink, is N4's copy at N4's VDS (31 mV short at ff/100 C, within 1.5% of N4) and is left.
   Cost: the comparator's local bias settles later, 2.5-3.7 us after bgood over the three corners
-  (1.4-2.3 us before), against the 5.12 us that the logic waits.
+  (at typical 2.9-3.3 us, 2.1-2.3 us before), against the 5.12 us that the logic waits.
 - **P3c, the diode branch's cascode, below VDsat at 100 C (R5-3, open).** 58 mV short at ff, 1.32 V,
   100 C; 30 mV at sf, 1.08 V, 100 C; 8 mV at typical, 100 C. Cause: the unit main's VSG (308 mV at
   ff/100 C) is less than the main's and the cascode's VDsat together (156 + 138 mV), and the cascode
