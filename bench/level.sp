@@ -86,8 +86,16 @@ foreach code 0 16 31
     set hi = $&t1
     dc vin $lo $hi 0.05m
     let vh = 0.5*$supply
-    let tr0 = v(trip)[0]
-    if (tr0 lt vh) & (vecmax(v(trip)) gt vh)
+    * a crossing needs trip below half the supply at the sweep's start and above it at its top
+    let below0 = vh - v(trip)[0]
+    let abovet = vecmax(v(trip)) - vh
+    set cross = 0
+    if below0 gt 0
+      if abovet gt 0
+        set cross = 1
+      end
+    end
+    if $cross eq 1
       meas dc th when v(trip)=$&vh rise=1
       let t1 = th - $vr
       set th$k = $&t1
