@@ -88,23 +88,22 @@ Xib1 bgb  bgn  vdda vss sg13g2_inv_1
 Xib2 bgood bgb low lowq vdda vss sg13g2_nor3_1
 
 * ---- comparator bias ----
-* One unit into a diode stack (Nbd under an N4cas-sized Nbdc); its cascoded copies sink ibp (4 Iref)
-* and ibc (Iref) from the comparator's local diodes, so the comparator's hundred gates stay off vbp.
-* Uncascoded sinks moved 10% over 1.08-1.32 V. Cascodes eight times stronger (w=2u l=2.5u) put the
-* sinks 62 mV above VDsat, but at a VDS above Nbd's they carried 3.5-10% more than Nbd.
+* One unit into an N4/N4cas stack; its cascoded copies sink ibp (4 Iref) and ibc (Iref) from the
+* comparator's local diodes, so the comparator's hundred gates stay off vbp. Uncascoded sinks moved
+* 10% over 1.08-1.32 V.
 XPn  pnm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPnc vnbc vbpc pnm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XNbdc vnbc vnbc vnb vss sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XNbd vnb  vnb  vss  vss  sg13_lv_nmos w=2u l=12u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ S = 1/6, nearer strong inversion than N4: 17 mV above VDsat at ff/100 C (w=4u l=6u: 38 mV short); copies within 0.3%
-XNi1 ni1  vnb  vss  vss  sg13_lv_nmos w=2u l=12u ad=0.6p as=0.6p pd=4.6u ps=4.6u  $ at Nbd's VDS: 23 mV or more above VDsat at ff/100 C; ibc's cascode keeps 49 mV at ss/1.08 V/0 C
+XNbd vnb  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XNi1 ni1  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi1c ibp vnbc ni1  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XNi2 ni2  vnb  vss  vss  sg13_lv_nmos w=2u l=12u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XNi2 ni2  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi2c ibp vnbc ni2  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XNi3 ni3  vnb  vss  vss  sg13_lv_nmos w=2u l=12u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XNi3 ni3  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi3c ibp vnbc ni3  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XNi4 ni4  vnb  vss  vss  sg13_lv_nmos w=2u l=12u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XNi4 ni4  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi4c ibp vnbc ni4  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XNi5 ni5  vnb  vss  vss  sg13_lv_nmos w=2u l=12u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XNi5 ni5  vnb  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNi5c ibc vnbc ni5  vss  sg13_lv_nmos w=1u l=10u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * ---- charging path ----

@@ -52,18 +52,18 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   0.2 Iref; bgood rises at 0.87-1.03 V and the threshold there is within 0.25 mV of the one at 1.2 V.
 - **Ramp leakage 0.36% of Iref at fast, 100 C.** Fix: the reset switch and the off steering device
   are two minimum-L devices in series each (0.22%).
-- **The comparator's bias sinks below VDsat at ff/100 C (R5-3).** Schematic operating points at
-  five corners over 0-100 C: at ff, 1.32 V, 100 C Ni1-Ni5 (w=4u l=6u, VGS 104 mV, weak inversion)
-  had VDS 110 mV against VDsat 141 mV, 29 mV short, and so had their diode Nbd at VDS = VGS. First
-  fix tried: cascodes eight times stronger (w=2u l=2.5u): the sinks rose 62 mV above VDsat, but at a
-  VDS above Nbd's the copies carried 3.5-10% more than Nbd (4.6% at typical): the kit's lv nMOS
-  leaves a long device's current far from flat in VDS. Fix: Nbd and the sinks w=2u l=12u, nearer
-  strong inversion, at Nbd's own VDS: 23 mV or more above VDsat at every corner, the copies within
-  0.3% of Nbd (0.2-1.5% before). Still short of a 50 mV margin at ff/100 C (23 mV), at fs/100 C
-  (34 mV) and typical/100 C (47 mV); ibc's cascode keeps 49 mV at ss, 1.08 V, 0 C. Nb, the cascode
-  bias's sink, is N4's copy at N4's VDS (31 mV short at ff/100 C, within 1.5% of N4) and is left.
-  Cost: the comparator's local bias settles later, 2.5-3.7 us after bgood over the three corners
-  (at typical 2.9-3.3 us, 2.1-2.3 us before), against the 5.12 us that the logic waits.
+- **The comparator's bias sinks below VDsat at ff/100 C (R5-3, open).** Schematic operating points
+  at five corners over 0-100 C: at ff, 1.32 V, 100 C Ni1-Ni5 (w=4u l=6u, VGS 104 mV, weak inversion)
+  have VDS 110 mV against VDsat 141 mV, 29-31 mV short, and so has their diode Nbd at VDS = VGS; the
+  copies sit at Nbd's own VDS and carry within 0.2-1.5% of it. Tried and dropped: cascodes eight
+  times stronger (w=2u l=2.5u) put the sinks 62 mV above VDsat, but at a VDS above Nbd's they carried
+  3.5-10% more than Nbd (4.6% at typical): the kit's lv nMOS leaves a long device's current far from
+  flat in VDS. Nbd and the sinks at w=2u l=12u (nearer strong inversion, still at Nbd's VDS) put
+  them 23 mV or more above VDsat with the copies within 0.3%, ibc's cascode at 49 mV (ss, 1.08 V,
+  0 C) and the comparator's bias settling at 2.5-3.7 us after bgood (1.3-2.8 us before); but the
+  conversion bench then stopped on 'timestep too small' at a bench buffer's inner node (xbrun.net1,
+  xbstart.net1) at slow 50 C and fast 20 and 50 C, which the unchanged core passes: the solver stall
+  of R5-8, moved onto new time points. Left as drawn until that stall is mended.
 - **P3c, the diode branch's cascode, below VDsat at 100 C (R5-3, open).** 58 mV short at ff, 1.32 V,
   100 C; 30 mV at sf, 1.08 V, 100 C; 8 mV at typical, 100 C. Cause: the unit main's VSG (308 mV at
   ff/100 C) is less than the main's and the cascode's VDsat together (156 + 138 mV), and the cascode
