@@ -175,7 +175,7 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   "nodeset on non-existent node" for the bench's probes on vbp and vbpc. Fix: the slip is drawn in
   the layout script too and built; the startup bench reads Iref as the current that the core's ibc
   port sinks, and keeps no probe or nodeset on the core's inner nets. Under the fault, at slow, 0 C,
-  Iref was 0.03 nA 5 us after the ramp against 154 nA started, and bgood rose at 20.7 us.
+  Iref was 0.14 nA 5 us after the ramp against 154 nA started, and bgood rose at 20.8 us.
 - **Two of 30 slow mismatch samples voided the level bench (R5-6).** In samples 7 and 25 the
   comparator's threshold at code 0 lay outside the static sweep of Vref +-20 mV, so its crossing
   measure failed and the run stopped on an undefined value. Fix: the sweep covers Vref +-50 mV, and a
