@@ -64,13 +64,13 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   conversion bench then stopped on 'timestep too small' at a bench buffer's inner node (xbrun.net1,
   xbstart.net1) at slow 50 C and fast 20 and 50 C, which the unchanged core passes: the solver stall
   of R5-8, moved onto new time points. Left as drawn until that stall is mended.
-- **P3c, the diode branch's cascode, below VDsat at 100 C (R5-3, open).** 58 mV short at ff, 1.32 V,
-  100 C; 30 mV at sf, 1.08 V, 100 C; 8 mV at typical, 100 C. Cause: the unit main's VSG (308 mV at
+- **P3c, the diode branch's cascode, below VDsat at 100 C (R5-3, open).** 49 mV short at ff, 1.32 V,
+  100 C; 24 mV at sf, 1.08 V, 100 C; 1 mV at typical, 100 C. Cause: the unit main's VSG (308 mV at
   ff/100 C) is less than the main's and the cascode's VDsat together (156 + 138 mV), and the cascode
   bias's shift grows with temperature (the mains' VSD is about 175 mV at 0 C, 220-226 mV at 100 C).
   What it costs: P3's VSD stays within 4.9 mV of its copies' and the copies' currents within 0.05% of
-  the diode's (ff/100 C). Tried and dropped (runs with the stronger sink cascodes of the entry above, which cost P3c
-  about 10 mV more at ff/100 C): all unit mains l=8u (P3c 11 mV short at ff/100 C, the mains
+  the diode's (ff/100 C). Tried and dropped (runs with the stronger sink cascodes of the entry
+  above, which cost P3c about 10 mV more at ff/100 C): all unit mains l=8u (P3c 11 mV short at ff/100 C, the mains
   only 38-40 mV above VDsat at ff/0 C); a weaker P3c, w=1u l=2u (P3 20 mV above, P3c still 28 mV
   short); P3 as a plain diode (the loop lost its operating point: Iref 83 nA, N3 in triode). A change
   of the mirror's architecture is left to the lead's review.
