@@ -37,8 +37,9 @@ XPb  vbpc vbpc vdda vdda sg13_lv_pmos w=0.5u l=8u ad=0.15p as=0.15p pd=1.6u ps=1
 * ---- Vref (eq. 27 on its own unit copy) ----
 XPr  prm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPrc vref vbpc prm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-* stacked weak-inversion diodes, l=4u: each keeps VGS above 3 phi_t at ff/100 C (l=2u let Vref fall
-* to 70 mV there, out of saturation, and dVref/dT sagged to 1.1 mV/C)
+* stacked weak-inversion diodes, l=4u: at ff/1.32 V/100 C their VGS is least, 79 mV (XNr1) and 89 mV
+* (XNr2), 2.5 and 2.8 phi_t, so Vref is 168 mV there (l=2u let Vref fall to 70 mV there, out of
+* saturation, and dVref/dT sagged to 1.1 mV/C)
 XNr2 vref vref vr1  vss  sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
 XNr1 vr1  vr1  vss  vss  sg13_lv_nmos w=5u l=4u ad=1.5p as=1.5p pd=10.6u ps=10.6u
 XCv  vref vss cap_cmim w=25.8u l=25.8u  $ holds Vref against the comparator's kickback (tau about 0.5 us)
@@ -63,7 +64,7 @@ XPstc vg4 bgn  vbpc vdda sg13_lv_pmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps
 * margin over the pair. A replica at the pair's own density rose where the trim step had moved.
 XPl  plm  vbp  vdda vdda sg13_lv_pmos w=2u l=4u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 XPlc pls  vbpc plm  vdda sg13_lv_pmos w=2u l=1u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XPlr pld  vref pls  pls  sg13_lv_pmos w=0.3u l=1.3u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XPlr pld  vref pls  pls  sg13_lv_pmos w=0.6u l=2.6u ad=0.18p as=0.18p pd=1.8u ps=1.8u  $ four times the area of the earlier w=0.3u l=1.3u at the same W/L: half its threshold mismatch
 XNl  pld  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 XNlm low  pld  vss  vss  sg13_lv_nmos w=4u l=6u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * pull-up of low: 0.85 Iref, and 0.1 Iref more while bgood is low (rise at 0.95 Iref, fall at 0.85)
