@@ -30,12 +30,24 @@ xbt4 trim4 th vddd 0 sg13g2_buf_1
 xlt trip_l trip vddd 0 sg13g2_inv_1
 xlb bgood_l bgood vddd 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* cshunt: 10 aF from every node to ground. The kit cells' inner nodes carry no capacitance of
+* their own, and where an edge kicked one held at a rail the step fell to 1e-20 s ('timestep too small')
+.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
 * the threshold sweeps' operating points sit just where bgood has risen, next to the fold of its
 * hysteresis: a start from bgood high (a port, there under any layout) keeps Newton on that branch
 .nodeset v(bgood)={vdd}
 .save v(bgood) v(vdda) i(vcc) v(trip) v(vref) v(vddd)
+* rise_only = 1: the way up alone, for the mismatch samples of the rise
+.param rise_only = 0
+.csparam rise_only_c = {rise_only}
 .control
+if rise_only_c > 0.5
+  tran 50n 250u 0 50n
+  meas tran t_r when v(bgood)=0.5 rise=last
+  let von = 0.4 + (t_r - 20u)/230u*0.92
+  echo "von = $&von"
+  quit 0
+end
 tran 50n 480u 0 50n
 * the last rise on the way up and the last fall on the way down
 meas tran t_r when v(bgood)=0.5 rise=last

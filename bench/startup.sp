@@ -30,7 +30,9 @@ xlb bgood_l bgood vddd 0 sg13g2_inv_1
 xpc pcd ibp vdda vdda sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 vpc pcd 0 0.4
 
-.options method=gear reltol=1e-4
+* cshunt: 10 aF from every node to ground. The kit cells' inner nodes carry no capacitance of
+* their own, and where an edge kicked one held at a rail the step fell to 1e-20 s ('timestep too small')
+.options method=gear reltol=1e-4 cshunt=1e-17
 * every figure comes from the core's ports and the comparator, which exist under any drawn fault:
 * no probe or nodeset on the core's inner nets (the transient starts from vdda = 0)
 .save i(vib) i(vpc) v(bgood)
