@@ -291,3 +291,152 @@ reviewer worked the cases by hand and with small op, dc and transient runs of th
      - error resets to 0 with rst_n; the README states that a conversion cut by rst_n has no valid status.
      - README's integration rules; the logic's bench (row logic): rst_n asserted in every state
        (cases rst_in_*, rst_with_error) and the reset test, which fails on any unknown output.
+
+Review of the signed-off IP (R5-1 to R5-10)
+-------------------------------------------
+
+The signed-off IP was read again with runs on copies at the three corners, with other fixed seeds
+and with a clean clone's CI. The figures below name their runs; the fault runs were made on copies
+with each patch applied and its layout rebuilt, with ``signoff sim`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R5-1
+     - A clean clone's CI went red: signoff built the two layout faults at once, the kit's PCell
+       library deleted a file of fixed name in the shared temp folder that the other build
+       needed, and the faults item ended in ERROR.
+     - serious
+     - layout/notch_core.py makes its own temp folder before it imports the PCell library and
+       removes it at exit; GDS is written without time stamps, so two builds are byte-equal.
+     - ``make layout-parallel`` in make test: four builds at once into separate folders, all must
+       succeed and write equal GDS (passed in the working tree and in the CI run named in the
+       README).
+   * - R5-2
+     - The fault startup_gates_on_vdda patched the schematic alone; the sign-off simulates the
+       extracted core, so the circuit started normally and the row failed only because the bench's
+       probes on xc.vbp and xc.vbpc did not exist in the extracted netlist.
+     - serious
+     - The slip (the start-up devices' gates on vdda) is drawn in the layout script and the
+       schematic by one patch, and the fault's build redraws the core; the extracted netlist
+       holds the two devices with their gates on vdda and LVS still matches. The startup bench
+       reads Iref as the current that the core's ibc port sinks and has no probe or nodeset on an
+       inner net; it prints no settling figure when its reference operating point is outside
+       50-500 nA and no rise time when bgood never rises (they printed -1 before). The core bench
+       quits with no figure when its probes are missing or its reference current is below 10 nA
+       (tried with the probe nets renamed: it quit on 0.27 nA).
+     - What each fault did, from its runs: startup_gates_on_vdda (startup bench, extracted core):
+       at slow, 0 C Iref was 0.14 nA 5 us after the ramp against 154 nA started, and bgood rose
+       only at 20.8 us; the row fails at slow 0 C (99.9 %), slow 27 C (99.2 %) and typical 0 C
+       (89.6 %), while the generator starts from leakage where it is warm (typical 27 and 100 C,
+       fast). discharge_switch_long (system bench, typical): the extracted XNsw has l=13u, the
+       second pulse was 7.459 us against 10.585 us, so pulse_repeat reads 3126 ns (at most 5).
+       rx_drawn_in_rhigh (core and model benches): Iref 142.7/160.3/184.5 nA at 0/50/100 C, a
+       26.1 % rise against 6.6 % without the fault; linearity 3.53 C at typical and 5.45 C at fast
+       on the model (3.51 and 5.43 C on the transistors), so model_linearity fails.
+       bias_loss_clears_error: see the logic bench's case bgood_lost_keeps_error in the fault's log.
+   * - R5-3
+     - Cascodes short of saturation: the comparator's tail and trim-cell cascodes at slow, XP3c and
+       the local diode cascodes at fast; XNr1's comment claimed 3 φt where it sits at 2.5 φt.
+     - serious
+     - The comparator's local diodes lost their cascodes (a diode and its cascode cannot both be
+       saturated at ff, 100 C); they keep at least 159 mV. Its cascode bias diode is l=9u, so the
+       unit mains keep 55 mV. The XNr1/XNr2 comment gives the run's VGS (79 and 89 mV at fast,
+       2.5 and 2.8 φt). Not mended, with the attempts in the design failures: the tail and trim
+       cascodes at slow (0.216 V below the tail against about 0.315 V for a main and a cascode
+       with 50 mV each; without cascodes the tail and step at 1.08 V fall to 98.4 % of their
+       1.32 V values against the 99 % rows); the comparator's load at fast, 100 C (18 mV); XP3c at
+       fast, 100 C (three sizings tried, the main's VSG is less than both VDsat together); the
+       weak-inversion diodes and their copies at fast, 100 C (two sizings of the bias sinks tried
+       and dropped); the supply level's input branch at slow, 0 C.
+     - ``make headroom`` (schematic, five corners, 0/50/100 C, 108 devices), recorded in
+       doc/crossings.md; the shortfalls stand in the pending list.
+   * - R5-4
+     - pulse_expected computed Cref·Vref/(Cref·slope) + delay: Cref and Iref cancel, so a Cref or
+       Iref 20 % off still passed, while its words claimed Cref·Vref/Iref.
+     - serious
+     - The row is renamed pulse_crossing and says what it checks: each pulse against the ramp's own
+       crossing time plus the comparator delay, with Cref and Iref not checked by it. Cref's and
+       Iref's values show only in the rows that read the pulse itself (window, sensitivity); no
+       row bounds either alone.
+     - ``make pulse-cref`` (system bench, typical, schematic): nominal pulse 10.0724 us, pulse
+       error 14.57 ns; with Cref 20 % larger in the schematic alone 12.0439 us and 14.60 ns, so the
+       row passes as its words now say (a recorded run, not a fault).
+   * - R5-5
+     - The stability row opened a copy of the schematic core while the tables labelled it
+       extracted.
+     - moderate
+     - The row's source reads "schematic core (an opened copy of its netlist, not the extraction)"
+       in every table; the generator stays bench/loop_copy.py with ``--check``.
+     - make generated; the tables' source column.
+   * - R5-6
+     - level_on rose at up to 1.037 V at slow with no mismatch run; with mismatch one slow sample
+       rose at 1.044 V and another voided its run at code 31.
+     - moderate
+     - XPlr is four times larger at the same W/L (w=0.6u l=2.6u) in the netlist and the layout.
+       The void was the code-0 threshold of one draw outside the sweep of Vref ± 20 mV; the sweep
+       covers ± 50 mV and a threshold with no crossing leaves no figure. The larger replica lowered
+       the nominal rise at slow, 0 C from 1.0371 to 1.0307 V but not the 30-sample maximum
+       (1.0449 V); the spread comes from elsewhere in the level detector, not found yet.
+     - own row level_on_mismatch (30 fixed-seed samples at slow, the way up alone); rows level_on,
+       level_hysteresis, level_trim. With mismatch level_trim reads 0.18-0.43 mV at slow (7 of 30
+       above 0.3 mV); its row is judged without mismatch, and the miss stands in the pending list.
+   * - R5-7
+     - The model read 1.22 C of linearity at slow where the transistors at every degree showed
+       1.44 C; the 10 ns step moved Δt by up to 6 ns; records.py took a seed's values for a failed
+       nominal run; the model bench failed at typical on the schematic; σ_Δt counted from a
+       fixed 1 Hz.
+     - moderate
+     - trtol=1 in the conversion benches (with ngspice's default the step stayed at 10 ns while
+       the comparator switched); C(V) on 10 mV levels, held above Vref at the last level below it
+       (the driven ramp's pass through the comparator's switching had leaked 17 ns into the ramp
+       time at slow, 0 C); the noise run's follower is bounded (it sat at vref = -0.95 V at
+       typical on the schematic); records.py lists a failed run as failed and writes no machine
+       path; σ_Δt printed from 1 Hz (10.1-17.4 ns) and from 1 kHz (8.4-13.9 ns); no nodeset on
+       an inner core net in the model's decks.
+     - own row model_lin_gap (the model's linearity at every degree against the transistors' at
+       10 C steps, same corner, at most 0.3 C; 0.0002-0.032 C in the model helper's runs at the
+       three corners); the step table (as is and halved, largest move 0.19 ns) in doc/crossings.md;
+       the model's tests (pytest).
+   * - R5-8
+     - ngspice's stall at a rail-held node ('timestep too small') was unmended.
+     - moderate
+     - The comparator's ramp switches take their gates from a restored cal_n (a third inverter).
+       The stall seen in this issue's runs (the model's conversion at 60 C under the fault
+       rx_drawn_in_rhigh, at a bench buffer's inner node xbrun.net1) went away with 10 aF from every
+       node to ground (``.option cshunt``): the kit cells' inner nodes carry no capacitance of
+       their own. Still open: the comparator bench's operating points at slow fail gmin and source
+       stepping at node ibp on the merged netlists (pending).
+     - ``make stalls`` over the runs under build/; the count for this issue's runs is in
+       doc/crossings.md.
+   * - R5-10
+     - At slow the offset bench's trip fell again 0.11-0.24 us after its first rise while the
+       triangle still rose, so after_mv averaged two crossings on one side.
+     - serious
+     - Cause, from the waveforms: trip's edge kicked the shared cascode bias vbpc by +32 mV
+       through the output inverter's cascodes; at slow the tail and trim cascodes are out of
+       saturation, so their currents followed vbpc and trip fell back (11 of 15 cases chattered
+       with the code fixed and a 0.5 mV/us ramp). Fix in the comparator: 2 pF of cap_cmim from vbpc
+       to vss (kick 5 mV, one edge in all 15 cases). The offset and offset_cross benches count
+       trip's edges on each side of each triangle's peak, read the last rise and the last fall,
+       and give no threshold unless each side has exactly one edge.
+     - own row offset_edges (at most 1 edge a side, three fixed-seed samples at each corner: 1 in
+       every sample of the comparator helper's runs); rows offset, offset_corners,
+       offset_cross_hot and offset_cross_cold.
+   * - R5-9
+     - Docs: "a flat Iref", the removed dump path in the block diagrams, crossings older than the
+       core's change, machine paths, the ladder comment, file-top summaries.
+     - minor
+     - Iref's 4-10 % rise in the datasheet; "vss idle" in both block diagrams; no machine path in
+       any committed file; the ladder comment gives l1 = Iref/2 (from the ladder's topology); the
+       file-top summaries removed from notch_pulse.sp, signoff/notch.toml, .ci/run, the docs
+       scripts, layout/rules.py and the model's sources. Not done: the benches' title lines and
+       the model decks' opening comments still describe their runs; the crossings, the recorded system runs and the model's records were not rerun on
+       this change's netlists (pending).
+     - this list; the pending list.

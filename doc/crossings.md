@@ -291,3 +291,19 @@ logic trims again. A dip during a conversion cuts it and sets error, which stays
 next trim and is cleared when the next conversion ends. On the earlier netlists (7a34b60) the same
 runs passed every sequence check and missed only the pulse error at typical and slow (25-45 ns),
 through the ramp's starting step.
+
+## Cref 20 % larger
+
+`make pulse-cref` runs the system bench at typical on the schematic twice: as is, and on a copy of
+the tree whose Cref (XCr) is 20 % larger in the schematic alone (w = l = 59.37 µm). Run on
+2026-12-24 on the netlists of commit 12e52a7 (before this change's comparator and core edits).
+
+| Cref | pulse (µs) | Vref (mV) | delay (ns) | pulse against crossing + delay (ns) | repeat (ns) | count error |
+|---|---|---|---|---|---|---|
+| nominal | 10.0724 | 358.17 | 110.16 | 14.57 | 0.1 | 0.236 |
+| 20 % larger | 12.0439 | 358.03 | 114.35 | 14.60 | 0.1 | 0.388 |
+
+The pulse grows by 19.6 % and the row pulse_crossing still passes: it checks the pulse against the
+ramp's own crossing time plus the comparator delay, and Cref and Iref cancel in it, as its words say.
+The same run's mismatch sample 1 stopped on 'timestep too small' at 61.5 µs, after its
+conversions (see the solver stalls below).

@@ -230,6 +230,24 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   comparator's threshold at code 0 lay outside the static sweep of Vref +-20 mV, so its crossing
   measure failed and the run stopped on an undefined value. Fix: the sweep covers Vref +-50 mV, and a
   threshold with no crossing leaves no dvth figure (the run's other figures stand).
+- **A stall in the model's conversion under the fault rx_drawn_in_rhigh (R5-8).** Symptom: in the
+  first sign-off run of the merged branches the conversion at 60 C (typical) stopped at 15.57 us on
+  'timestep too small, trouble with node xbrun.net1', the inner node of the bench's kit buffer on
+  run, as trip ended the pulse; the fault's row gave no value instead of failing. Cause: the kit
+  cells' inner nodes carry no capacitance in the kit's netlists, and a kick on one held at a rail
+  left Newton with a near-singular matrix. Fix: 10 aF from every node to ground
+  (``.option cshunt=1e-17``) in every transient bench and model deck; the same deck then finished
+  (pulse 8.467 us).
+- **The comparator bench's operating points at slow fail on the merged netlists (open).** Symptom:
+  in the same run the comparator bench at slow (ss, 1.08 V, 0 C) failed gmin and source stepping at
+  node ibp in the fine threshold sweeps and the tail-current operating points, though the
+  comparator's own branch had passed with KLU. Tried on copies of the run: without KLU, fine sweeps
+  starting 3 mV below the threshold, and nodesets on the ports ibp, ibc, vref and bgood; each
+  still failed one to nine operating points at slow, while typical and fast solved. Left in the
+  pending list.
+- **The level rise's 30 mismatch samples cost 55 minutes of CPU.** The full level bench (the ramp up
+  and down, six threshold sweeps) took about 110 s a run. Fix: the mismatch row runs the way up
+  alone (rise_only = 1), about 10 s a run.
 
 ## Layout of notch_core
 
