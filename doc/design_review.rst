@@ -340,7 +340,10 @@ with each patch applied and its layout rebuilt, with ``signoff sim`` at the corn
        rx_drawn_in_rhigh (core and model benches): Iref 142.7/160.3/184.5 nA at 0/50/100 C, a
        26.1 % rise against 6.6 % without the fault; linearity 3.53 C at typical and 5.45 C at fast
        on the model (3.51 and 5.43 C on the transistors), so model_linearity fails.
-       bias_loss_clears_error: see the logic bench's case bgood_lost_keeps_error in the fault's log.
+       bias_loss_clears_error (logic bench, in the CI run named in the README): run fell 2.7 clocks
+       after bgood fell during a conversion while error stayed 0, and stayed 0 after the re-trim and
+       the next conversion; four cases failed (bgood_lost_converting, bgood_lost_arming,
+       bgood_lost_keeps_error, reset_x_conversions). All four faults were caught in that run.
    * - R5-3
      - Cascodes short of saturation: the comparator's tail and trim-cell cascodes at slow, XP3c and
        the local diode cascodes at fast; XNr1's comment claimed 3 φt where it sits at 2.5 φt.

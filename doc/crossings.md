@@ -307,3 +307,21 @@ The pulse grows by 19.6 % and the row pulse_crossing still passes: it checks the
 ramp's own crossing time plus the comparator delay, and Cref and Iref cancel in it, as its words say.
 The same run's mismatch sample 1 stopped on 'timestep too small' at 61.5 µs, after its
 conversions (see the solver stalls below).
+
+## Solver stalls
+
+`make stalls` counts, in every ngspice run under the folders it is given (a log beside its deck),
+those that logged 'timestep too small' and the bench runs that printed no figure. Over the runs of
+this change:
+
+| runs | ngspice runs | 'timestep too small' | bench runs without a figure |
+|---|---|---|---|
+| `.ci/run` on a clean clone of commit 6ccb3fa (both configurations, faults included) | 359 | 1 | 0 |
+| first sign-off run of the merged branches (commit 04b542b, working tree) | not counted: its folder was emptied by the next run | the comparator bench at slow, and the model's conversion at 60 C under rx_drawn_in_rhigh (xbrun.net1) | |
+| `make pulse-cref` (commit 82dd22f) | 8 | 1 (system, typical, mismatch sample 1, at 61.5 µs after its conversions) | 0 |
+| the helpers' runs on the three branches (their own counts) | 233 on the comparator's branch | 5 on the comparator's branch, all in operating points | 3 |
+
+The one stall in the CI run is the comparator bench at slow, whose operating points fail at node ibp
+(in the pending list). The conversion stall at a bench buffer's inner node went away with 10 aF from
+every node (see the design failures); the crossings, which counted 1-3 stalls in 140 conversions
+before, are not rerun yet.
