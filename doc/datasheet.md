@@ -181,8 +181,8 @@ was checked against the transistors at 0, 50 and 100 C in the same run (see doc/
 | step | logic state | duration | note |
 |---|---|---|---|
 | rst_n low | all outputs at reset values | - | run = 0: flip-flop in reset, ramp held at 0 V, charging current to vss; cal = 0; trim = 16 |
-| wait for bias | S_BGOOD | until the synchronised bgood is high | bgood needs Iref up, comparator headroom and vdda above its level (rises at 0.87-1.04 V) |
-| settle | S_SETTLE | 512 clk (5.12 µs) | the comparator's local bias settles in 1.2-2.8 µs |
+| wait for bias | S_BGOOD | until the synchronised bgood is high | bgood needs Iref up, comparator headroom and vdda above its level (rises at 0.88-1.03 V over the corners, up to 1.045 V in 30 slow mismatch samples) |
+| settle | S_SETTLE | 512 clk (5.12 µs) | the comparator's local bias settles in 1.6-2.7 µs |
 | trim | S_SAR, cal = 1 | 5 × 256 clk (12.8 µs) | inputs tied to Vref; one bit a 2.56 µs step, from the MSB |
 | guard | S_GUARD | 32 clk (0.32 µs) | inp back on the ramp; then ready = 1 |
 | conversion request | S_READY → S_ARM | from conv | run = 1; start once the synchronised trip has read low twice |

@@ -62,9 +62,11 @@ typical, −13.5 mV at fast). bgood is now the NOR of three flags, all on vdda:
   come from Iref, against about 0.2 Iref. This one catches the generator's own headroom at hot and
   fast corners, where the replica alone let bgood rise at 0.53 V with Iref 5% low.
 
-The level bench (slow supply ramp up and down) gives a rise at 0.87-1.03 V and 18-80 mV of
-hysteresis over the three corners at 0 and 100 C, and the comparator's threshold at codes 0, 16 and
-31 where bgood rises is within 0.25 mV of its value at 1.2 V. The port rule (rst_n low until
+In the CI run of commit 6ccb3fa the level bench (slow supply ramp up and down) gives a rise at
+0.88-1.03 V and 28-96 mV of hysteresis over the three corners at 0 and 100 C, and a rise at
+1.017-1.045 V over 30 fixed-seed mismatch samples at slow, 0 C; the comparator's threshold at codes
+0, 16 and 31 where bgood rises is within 0.3 mV of its value at 1.2 V without mismatch (with
+mismatch at slow up to 0.43 mV, which stands in the pending list). The port rule (rst_n low until
 vdda ≥ 1.08 V) stays as a second guard. Losing bgood clears ready, and the logic re-trims.
 
 ## Comparator
