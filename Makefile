@@ -62,10 +62,11 @@ layout-parallel:
 	done
 	echo "layout-parallel: four builds at once, all succeeded, four equal GDS files"
 
-# VDS - VDsat of every device meant to be saturated, core and comparator, on the schematic at the
-# corners of tests/cases/headroom.toml and 0, 50, 100 C: the least margin of each and where
-# (build/headroom/table.md, recorded in doc/crossings.md). Fails when a device cannot be read or
-# one is below 50 mV.
+# Headroom by role, core and comparator on the schematic at the corners of tests/cases/headroom.toml
+# and 0, 50, 100 C, the comparator at its threshold: a saturated device's least VDS - VDsat (50 mV),
+# a held copy's largest current error against its diode (0.5 % signal path, 2 % bias); diodes and
+# the supply level's branch are not judged here (build/headroom/table.md, recorded in
+# doc/crossings.md). Fails on any miss, a device without a role or a run it cannot read.
 headroom:
 	python3 bench/headroom.py build/headroom
 

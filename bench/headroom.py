@@ -1,4 +1,17 @@
 #!/usr/bin/env python3
+"""Headroom by role: runs bench/headroom.sp at the corners of tests/cases/headroom.toml and at 0, 50
+and 100 C, and judges each listed device by its role there.
+
+  saturated  VDS - VDsat >= 50 mV in every run
+  diode      not judged (VDS = VGS by construction)
+  held       the drain current of `current` (the device itself unless listed) against the diode
+             `ref`'s, from the same run: within 0.5 % in the signal path, 2 % for bias copies
+  level      judged by the supply level's rows, not here
+
+Fails (exit 1) on any miss, and on a device without a role, a role for a device the deck does not
+list, a run that is missing, a line it cannot read, or an operating point that is not at the
+comparator's threshold.
+"""
 import glob
 import math
 import os
@@ -8,13 +21,22 @@ import sys
 import tomllib
 
 DECK = "bench/headroom.sp"
-CORNERS = "tests/cases/headroom.toml"
-TEMPS = "0,50,100"
-LIMIT_MV = 50.0
+CASES = "tests/cases/headroom.toml"
+TEMPS = (0.0, 50.0, 100.0)
+SAT_MV = 50.0                               # VDS - VDsat of a saturated device
+PATH_PCT = {"signal": 0.5, "bias": 2.0}     # a held copy's current error
+ROLES = ("saturated", "diode", "held", "level")
+TRIP_FRACTION = 0.1                         # trip within 10 % of vdda/2 at the operating point
+CHECK_MV = 0.1                              # the transient's threshold against the operating point's
 
 
 class HeadroomError(Exception):
     pass
+
+
+def short(name):
+    """The deck's name less the kit device's inner instance: xcore.xp3.nsg13_lv_pmos -> xcore.xp3."""
+    return name.rsplit(".", 1)[0]
 
 
 def expected_devices(deck_text):
@@ -28,123 +50,235 @@ def expected_devices(deck_text):
     return names
 
 
+def load_roles(cases, names):
+    """cases: the parsed tests/cases/headroom.toml; names: the deck's list. {short name: entry}."""
+    entries = cases.get("device")
+    if not isinstance(entries, list) or not entries:
+        raise HeadroomError("no device roles in " + CASES)
+    listed = [short(n) for n in names]
+    roles = {}
+    for e in entries:
+        if not isinstance(e, dict) or not isinstance(e.get("name"), str):
+            raise HeadroomError("a device entry without a name: %r" % (e,))
+        n = e["name"]
+        if n in roles:
+            raise HeadroomError("%s has two roles" % n)
+        if e.get("role") not in ROLES:
+            raise HeadroomError("%s: role %r is none of %s" % (n, e.get("role"), ", ".join(ROLES)))
+        keys = {"name", "role"} | ({"ref", "path", "current"} if e["role"] == "held" else set())
+        if set(e) - keys:
+            raise HeadroomError("%s: unknown keys %s" % (n, ", ".join(sorted(set(e) - keys))))
+        if e["role"] == "held":
+            if e.get("path") not in PATH_PCT:
+                raise HeadroomError("%s: path %r is neither signal nor bias" % (n, e.get("path")))
+            current = e.get("current", [n])
+            if not isinstance(current, list) or not current:
+                raise HeadroomError("%s: current is not a list of devices" % n)
+            for d in [e.get("ref")] + current:
+                if d not in listed:
+                    raise HeadroomError("%s: %r is not in the deck's list" % (n, d))
+        roles[n] = e
+    unknown = [n for n in roles if n not in listed]
+    if unknown:
+        raise HeadroomError("roles for devices the deck does not list: " + ", ".join(unknown))
+    without = [n for n in listed if n not in roles]
+    if without:
+        raise HeadroomError("%d devices without a role, first %s" % (len(without), without[0]))
+    return roles
+
+
 def parse_run(log_text, names):
-    """Margin, VDS and VDsat (mV) of each named device, and the run's trip level against vdda/2."""
+    """{short name: (VDS - VDsat, VDS, VDsat in mV, drain current in nA)} of each listed device."""
     values = {}
     for line in log_text.splitlines():
         if line.startswith("headroom "):
             parts = line.split()
-            if len(parts) != 5:
+            if len(parts) != 6:
                 raise HeadroomError("unreadable line: " + line.strip())
             try:
-                nums = [float(x) for x in parts[2:]]
+                nums = tuple(float(x) for x in parts[2:])
             except ValueError:
                 raise HeadroomError("unreadable value: " + line.strip())
             if not all(math.isfinite(x) for x in nums):
                 raise HeadroomError("unreadable value: " + line.strip())
-            values[parts[1]] = tuple(nums)
-    missing = [n for n in names if n not in values]
+            values[short(parts[1])] = nums
+    missing = [n for n in names if short(n) not in values]
     if missing:
         raise HeadroomError("%d devices not read, first %s" % (len(missing), missing[0]))
     return values
 
 
-def operating_point_ok(log_text):
-    trip = re.search(r"^trip_v = (\S+)", log_text, re.M)
-    vdd = re.search(r"^vdda_v = (\S+)", log_text, re.M)
-    return trip, vdd
+def number(log_text, key):
+    m = re.search(r"^%s = (\S+)\s*$" % key, log_text, re.M)
+    if not m:
+        raise HeadroomError("no %s" % key)
+    try:
+        value = float(m.group(1))
+    except ValueError:
+        raise HeadroomError("unreadable %s: %s" % (key, m.group(1)))
+    if not math.isfinite(value):
+        raise HeadroomError("unreadable %s: %s" % (key, m.group(1)))
+    return value
 
 
-def least(runs, names):
-    """runs: {where: {device: (margin, vds, vdsat)}}; the least margin of each device and where."""
-    worst = {}
-    for where in sorted(runs):
-        for n in names:
-            m = runs[where][n]
-            if n not in worst or m[0] < worst[n][0][0]:
-                worst[n] = (m, where)
+def check_threshold(log_text):
+    """The operating point must sit at the comparator's threshold, and agree with the transient's."""
+    trip, vdd = number(log_text, "trip_v"), number(log_text, "vdda_v")
+    if abs(trip - vdd / 2) > TRIP_FRACTION * vdd:
+        raise HeadroomError("trip at %g V, not at the threshold" % trip)
+    th, th_tran = number(log_text, "threshold_mv"), number(log_text, "threshold_tran_mv")
+    if abs(th - th_tran) > CHECK_MV:
+        raise HeadroomError("threshold %.4f mV at the operating point, %.4f mV from the transient"
+                            % (th, th_tran))
+    return th, th_tran
+
+
+def held_error_pct(values, entry):
+    """The largest error of the listed currents against the diode's, in %, and its device."""
+    ref = values[entry["ref"]][3]
+    if ref <= 0:
+        raise HeadroomError("%s: the diode %s carries no current" % (entry["name"], entry["ref"]))
+    worst = None
+    for d in entry.get("current", [entry["name"]]):
+        err = 100.0 * (values[d][3] / ref - 1.0)
+        if worst is None or abs(err) > abs(worst[0]):
+            worst = (err, d)
     return worst
 
 
-def short(name):
-    return name.rsplit(".", 1)[0]
+def judge(runs, roles):
+    """runs: {where: {short name: values}}. One verdict a device: (name, role, figure, limit, where,
+    detail, ok); figure None for a role not judged here."""
+    out = []
+    for n, e in roles.items():
+        role = e["role"]
+        if role in ("diode", "level"):
+            out.append((n, role, None, None, "", "", True))
+            continue
+        worst = None
+        for where in sorted(runs):
+            v = runs[where]
+            if role == "saturated":
+                key = v[n][0]
+                item = (key, where, "VDS %.0f, VDsat %.0f mV" % (v[n][1], v[n][2]))
+                if worst is None or key < worst[0]:
+                    worst = item
+            else:
+                err, d = held_error_pct(v, e)
+                item = (err, where, "%s against %s; %s's own VDS - VDsat %.0f mV"
+                        % (d, e["ref"], n.split(".")[-1], v[n][0]))
+                if worst is None or abs(err) > abs(worst[0]):
+                    worst = item
+        if role == "saturated":
+            out.append((n, role, worst[0], SAT_MV, worst[1], worst[2], worst[0] >= SAT_MV))
+        else:
+            limit = PATH_PCT[e["path"]]
+            out.append((n, role + " (" + e["path"] + ")", worst[0], limit, worst[1], worst[2],
+                        abs(worst[0]) <= limit))
+    return out
 
 
 def group_key(name):
     """Copies of one device (the comparator's, the core's bias sinks) differ only in their number."""
-    s = short(name)
-    if s.startswith("xcomp.") or re.match(r"xcore\.xni\d", s):
-        return re.sub(r"\d+(c?)$", r"#\1", s)
-    return s
+    if name.startswith("xcomp.") or re.match(r"xcore\.xni\d", name):
+        return re.sub(r"\d+(c?)$", r"#\1", name)
+    return name
 
 
-def grouped(worst, names):
-    """One row a group of copies, with the least of its members."""
+def grouped(verdicts):
+    """One row a group of copies of one role: its worst member (a miss before a pass)."""
     groups, order = {}, []
-    for n in names:
-        key = group_key(n)
+    for v in verdicts:
+        key = (group_key(v[0]), v[1])
         if key not in groups:
             groups[key] = []
             order.append(key)
-        groups[key].append(n)
+        groups[key].append(v)
     rows = []
     for key in order:
         members = groups[key]
-        n = min(members, key=lambda x: worst[x][0][0])
-        label = short(members[0])
+        if members[0][2] is None:
+            worst = members[0]
+        elif members[0][1] == "saturated":
+            worst = min(members, key=lambda v: (v[6], v[2]))
+        else:
+            worst = min(members, key=lambda v: (v[6], -abs(v[2])))
+        label = members[0][0]
         if len(members) > 1:
-            label = "%s-%s" % (short(members[0]), short(members[-1]).split(".")[-1])
-        rows.append((label, short(n), worst[n]))
+            label = "%s-%s" % (members[0][0], members[-1][0].split(".")[-1])
+        rows.append((label, len(members), worst))
     return rows
 
 
 def table(rows):
-    out = ["| device | least VDS - VDsat (mV) | VDS (mV) | VDsat (mV) | where | copy |",
+    out = ["| device | role | least margin (mV) or largest current error (%) | limit | where | detail |",
            "|---|---|---|---|---|---|"]
-    for label, member, ((m, vds, vdsat), where) in rows:
-        mark = "**%.0f**" % m if m < LIMIT_MV else "%.0f" % m
-        out.append("| %s | %s | %.0f | %.0f | %s | %s |" % (label, mark, vds, vdsat, where,
-                                                          member if member != label else ""))
+    for label, count, (name, role, fig, limit, where, detail, ok) in rows:
+        if fig is None:
+            what = "not judged" if role == "diode" else "the level rows"
+            out.append("| %s | %s | %s | | | |" % (label, role, what))
+            continue
+        if role == "saturated":
+            value, lim = "%.0f" % fig, ">= %.0f" % limit
+        else:
+            value, lim = "%+.3f" % fig, "within %.1f" % limit
+        if not ok:
+            value = "**%s**" % value
+        if count > 1 and role == "saturated":
+            detail = (detail + ", " if detail else "") + name.split(".")[-1]
+        out.append("| %s | %s | %s | %s | %s | %s |" % (label, role, value, lim, where, detail))
     return "\n".join(out)
 
 
-def collect(out_dir, names):
-    runs = {}
-    corners = [c["name"] for c in tomllib.load(open(CORNERS, "rb"))["corner"]]
-    for corner in corners:
-        logs = sorted(glob.glob(os.path.join(out_dir, corner, "spec", "headroom", "*", "run.log")))
+def signoff_config(cases):
+    """The run's configuration: the product's, with the headroom corners and bench (the roles stay
+    out; signoff reads no key it does not know)."""
+    def value(x):
+        if isinstance(x, str):
+            return '"%s"' % x
+        if isinstance(x, dict):
+            return "{" + ", ".join("%s = %s" % (k, value(v)) for k, v in x.items()) + "}"
+        return repr(x)
+    lines = ['include = "signoff/notch.toml"', 'name = "notch-headroom"']
+    for table_name in ("corner", "bench"):
+        for t in cases[table_name]:
+            lines += ["", "[[%s]]" % table_name] + ["%s = %s" % (k, value(v)) for k, v in t.items()]
+    return "\n".join(lines) + "\n"
+
+
+def collect(out_dir, cases, names):
+    runs, checks = {}, {}
+    for corner in [c["name"] for c in cases["corner"]]:
+        logs = glob.glob(os.path.join(out_dir, corner, "spec", "headroom", "*", "run.log"))
         temps = {}
         for log in logs:
             m = re.search(r"_temp_([0-9.]+)$", os.path.basename(os.path.dirname(log)))
             if m:
                 temps[float(m.group(1))] = log
-        for t in [float(x) for x in TEMPS.split(",")]:
+        for t in TEMPS:
+            where = "%s, %g C" % (corner, t)
             if t not in temps:
-                raise HeadroomError("no run at %s, %g C" % (corner, t))
+                raise HeadroomError("no run at " + where)
             text = open(temps[t]).read()
-            trip, vdd = operating_point_ok(text)
-            if not trip or not vdd:
-                raise HeadroomError("%s, %g C: no threshold operating point" % (corner, t))
-            if abs(float(trip.group(1)) - float(vdd.group(1)) / 2) > 0.1 * float(vdd.group(1)):
-                raise HeadroomError("%s, %g C: trip at %s V, not at the threshold" % (corner, t, trip.group(1)))
             try:
-                runs["%s, %g C" % (corner, t)] = parse_run(text, names)
+                checks[where] = check_threshold(text)
+                runs[where] = parse_run(text, names)
             except HeadroomError as e:
-                raise HeadroomError("%s, %g C: %s" % (corner, t, e))
-    return runs
+                raise HeadroomError("%s: %s" % (where, e))
+    return runs, checks
 
 
-def run_all(out_dir):
+def run_all(out_dir, cases):
     os.makedirs(out_dir, exist_ok=True)
     config = os.path.join(out_dir, "notch.toml")
     with open(config, "w") as f:
-        f.write('include = "signoff/notch.toml"\nname = "notch-headroom"\n' + open(CORNERS).read())
-    corners = [c["name"] for c in tomllib.load(open(CORNERS, "rb"))["corner"]]
-    for corner in corners:
-        print("== %s at %s C" % (corner, TEMPS), flush=True)
+        f.write(signoff_config(cases))
+    temps = ",".join("%g" % t for t in TEMPS)
+    for corner in [c["name"] for c in cases["corner"]]:
+        print("== %s at %s C" % (corner, temps), flush=True)
         with open(os.path.join(out_dir, corner + ".txt"), "w") as log:
-            subprocess.run(["signoff", "sim", config, "headroom", "--corner", corner, "--at", "temp=" + TEMPS,
-                            "--schematic", "--samples", "0", "-j", "2", "--out", os.path.join(out_dir, corner)],
+            subprocess.run(["signoff", "sim", config, "headroom", "--corner", corner, "--at", "temp=" + temps,
+                            "--schematic", "--samples", "0", "-j", "3", "--out", os.path.join(out_dir, corner)],
                            stdout=log, stderr=subprocess.STDOUT)
 
 
@@ -153,22 +287,33 @@ def main():
     only_table = "--table" in args
     args = [a for a in args if a != "--table"]
     out_dir = args[0] if args else "build/headroom"
-    names = expected_devices(open(DECK).read())
-    if not only_table:
-        run_all(out_dir)
     try:
-        runs = collect(out_dir, names)
-    except HeadroomError as e:
+        names = expected_devices(open(DECK).read())
+        with open(CASES, "rb") as f:
+            cases = tomllib.load(f)
+        roles = load_roles(cases, names)
+        if not only_table:
+            run_all(out_dir, cases)
+        runs, checks = collect(out_dir, cases, names)
+        verdicts = judge(runs, roles)
+    except (HeadroomError, OSError, tomllib.TOMLDecodeError) as e:
         print("headroom: FAIL, %s" % e)
         return 1
-    worst = least(runs, names)
-    text = table(grouped(worst, names))
+    text = table(grouped(verdicts))
+    worst_check = max(abs(a - b) for a, b in checks.values())
+    text += ("\n\nThreshold of each run's operating point against its transient's: %.3f mV apart at most "
+             "(at most %.1f)." % (worst_check, CHECK_MV))
     with open(os.path.join(out_dir, "table.md"), "w") as f:
         f.write(text + "\n")
     print(text)
-    low = [n for n in names if worst[n][0][0] < LIMIT_MV]
-    print("headroom: %d devices read in %d runs; %d below %g mV" % (len(names), len(runs), len(low), LIMIT_MV))
-    return 1 if low else 0
+    misses = [v for v in verdicts if not v[6]]
+    judged = [v for v in verdicts if v[2] is not None]
+    print("headroom: %d devices in %d runs, %d judged (%d saturated, %d held), %d not judged here; %d missed"
+          % (len(verdicts), len(runs), len(judged), sum(v[1] == "saturated" for v in judged),
+             sum(v[1] != "saturated" for v in judged), len(verdicts) - len(judged), len(misses)))
+    for v in misses:
+        print("  miss: %s (%s) %.3g at %s, %s" % (v[0], v[1], v[2], v[4], v[5]))
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-Notch-Thermo headroom: VDS - VDsat of every device meant to be saturated, core and comparator
+Notch-Thermo headroom: VDS - VDsat and drain current of the listed devices, core and comparator at its threshold
 .include $ROOT/netlist/notch_wires.sp
 
 vsa vdda 0 {vdd}
@@ -11,8 +11,15 @@ eramp rh 0 vref 0 1
 rramp rh ramp 1k
 xw 0 ramp vref ibp ibc ren trip bgood cal trim0 trim1 trim2 trim3 trim4 0 0 notch_wires
 
-* comparator at its threshold, code 16, conversion: inp = Vref + vx through 1 kohm
-vx xs 0 0
+* comparator at its threshold, code 16, conversion: inp = Vref + vx through 1 kohm. For the
+* operating point the bench closes a loop around the comparator (vfb = 1): vx = vdda/2 - trip, held
+* within +-10 mV, so trip sits within the threshold's few hundred uV of vdda/2 in one solve (DC
+* sweeps toward the threshold found no operating point at ss, 1.08 V, 0 C; without the limit the
+* loop also settled with vx near -vdda/2 and trip high). The transient then opens the loop (vfb to
+* 0) and takes the threshold from a triangle, which checks the loop's
+bfb xs 0 v = v(fb)*0.01*tanh((v(vdda)/2 - v(trip))/0.01) + v(tri)
+vfb fb 0 pwl(0 1 1u 1 1.1u 0)
+vtri tri 0 pwl(0 0 1 0)
 einp inps xs vref 0 1
 rin inps inp 1k
 vc cs 0 0
@@ -35,22 +42,9 @@ xl tl trip vddd 0 sg13g2_inv_1
 .control
 set num_threads=1
 
-* threshold: a coarse and a fine DC sweep of vx to trip at vdda/2
 op
-let tmp = v(vdda)/2
-set half = "$&tmp"
-let vx1 = 999
-dc vx -0.03 0.03 0.2m
-meas dc vx1 when v(trip)=$half cross=1
-let lo = vx1 - 0.4m
-let hi = vx1 + 0.4m
-let vx2 = 999
-dc vx $&lo $&hi 4u
-meas dc vx2 when v(trip)=$half cross=1
-let th = vx2*1e3
+let th = v(xs)*1e3
 echo "threshold_mv = $&th"
-alter vx dc = $&vx2
-op
 let trip_v = v(trip)
 let vdda_v = v(vdda)
 let vref_mv = v(vref)*1e3
@@ -60,8 +54,9 @@ echo "vdda_v = $&vdda_v"
 echo "vref_mv = $&vref_mv"
 echo "ts1_mv = $&ts1_mv"
 
-* VDS - VDsat (PSP's vsat), VDS and VDsat of each kit device's inner instance, in mV; an
-* instance that does not exist leaves its values empty, which the headroom script fails on
+* VDS - VDsat (PSP's vsat), VDS and VDsat of each kit device's inner instance, in mV, and its
+* drain current in nA (the current ratios of held copies); an instance that does not exist leaves
+* its values empty, which the headroom script fails on
 set devs = ( )
 * core: generator mirror, cascode bias, Vref copy, supply level's input branch, bias and charging copies
 set devs = ( $devs xcore.xp3.nsg13_lv_pmos xcore.xp3c.nsg13_lv_pmos xcore.xp1a.nsg13_lv_pmos )
@@ -111,10 +106,27 @@ foreach d $devs
   unlet m
   unlet vd
   unlet vs
+  unlet id
   let m = @n.{$dd}[vsat]*1e3
   let vd = @n.{$dd}[vds]*1e3
   let vs = @n.{$dd}[vdss]*1e3
-  echo "headroom $d $&m $&vd $&vs"
+  let id = abs(@n.{$dd}[ids])*1e9
+  echo "headroom $d $&m $&vd $&vs $&id"
 end
+
+* the check: the loop opened at 1.1 us with the input at the threshold less 2 mV, then a triangle
+* of +-2 mV at 0.5 mV/us; the threshold is the mean of the input at trip's rise and fall, which
+* cancels the delay (the script compares it with the operating point's)
+let t_lo = v(xs) - 2m
+let t_hi = v(xs) + 2m
+alter @vtri[pwl] = [ 0 0 1u 0 1.1u $&t_lo 3u $&t_lo 11u $&t_hi 19u $&t_lo ]
+tran 20n 19u 0 50n
+let vh = 0.5*v(vdda)[0]
+meas tran t_u when v(trip)=$&vh rise=1 td=3u
+meas tran t_d when v(trip)=$&vh fall=1 td=11u
+meas tran v_u find v(xs) at=$&t_u
+meas tran v_d find v(xs) at=$&t_d
+let th_tran = (v_u + v_d)/2*1e3
+echo "threshold_tran_mv = $&th_tran"
 .endc
 .end

@@ -46,15 +46,32 @@ xlb bgood_l bgood vddd 0 sg13g2_inv_1
 .save v(bgood) v(vdda) i(vcc) v(trip) v(tri) v(vddd)
 * rise_only = 1: the way up alone, for the mismatch samples of the rise
 * trim_only = 1: the way up to the rise, then the thresholds, for the mismatch samples of the trim
-.param rise_only = 0 trim_only = 0
+* fall_only = 1: up to 1.2 V in 30 us, then down at the full run's slope (4 mV/us) to 0.9 V, for
+* the mismatch samples of the fall (about 1.00 V at slow, 0 C, as the full run's)
+.param rise_only = 0 trim_only = 0 fall_only = 0
 .csparam rise_only_c = {rise_only}
 .csparam trim_only_c = {trim_only}
+.csparam fall_only_c = {fall_only}
 .control
 if rise_only_c > 0.5
   tran 50n 250u 0 50n
   meas tran t_r when v(bgood)=0.5 rise=last
   let von = 0.4 + (t_r - 20u)/230u*0.92
   echo "von = $&von"
+  quit 0
+end
+if fall_only_c > 0.5
+  alter @vdd[pwl] = [ 0 0 20u 0.4 30u 1.2 40u 1.2 115u 0.9 ]
+  tran 50n 115u 0 50n
+  * bgood high at 1.2 V before the way down, then its last fall
+  meas tran bg_top find v(bgood) at=39u
+  if bg_top lt 0.9*1.2
+    echo "bgood low at 1.2 V before the way down: no fall level"
+    quit 0
+  end
+  meas tran t_f when v(bgood)=0.5 fall=last
+  let voff = 1.2 - (t_f - 40u)/75u*0.3
+  echo "voff = $&voff"
   quit 0
 end
 * the largest step of the thresholds' runs. With 200 ns three of 30 slow mismatch samples stop on

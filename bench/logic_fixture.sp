@@ -1,5 +1,8 @@
-* The logic's outputs come 10 ns after the clock (d_cosim delay): keep the largest time step at that
-* delay, or the bridge reports time reversals.
+* The logic's outputs come 10 ns after the clock (d_cosim delay). Each deck names the logic's build
+* as the model lf_shim: the Icarus build (ivlng, build/rtl/notch_shim.vvp), with the largest time
+* step at that delay, or the bridge reports time reversals; or the Verilator build
+* (build/rtl/notch_shim_vl.so), which has no time of its own and evaluates the logic at each input
+* change, so the step is free.
 
 * ---- clock: d_nand ring, 5 ns each way; a deck may drive clkrun low to stop it ----
 vclken clken_a 0 pwl(0 0 10n 0 11n 1)
@@ -12,13 +15,12 @@ aclk [clken clkrun clk] clk lf_ring
 * ---- host's rst_n and conv ----
 ahost [rstn_a conv_a] [rstn_d conv_d] lf_abrd
 
-* ---- logic and host counter: one d_cosim instance ----
+* ---- logic and host counter: one d_cosim instance (its model lf_shim in the deck) ----
 ashim [clk rstn_d conv_d trip_d pulse_d bgood_d]
 + [cal_d trim4_d trim3_d trim2_d trim1_d trim0_d run_d start_d ready_d err_d
 +  tc4_d tc3_d tc2_d tc1_d tc0_d
 +  hc11_d hc10_d hc9_d hc8_d hc7_d hc6_d hc5_d hc4_d hc3_d hc2_d hc1_d hc0_d
 +  nc3_d nc2_d nc1_d nc0_d] lf_shim
-.model lf_shim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/notch_shim.vvp"] delay=10n
 
 * ---- logic outputs: dac_bridge, then a kit buffer on vddd ----
 adrv [cal_d trim0_d trim1_d trim2_d trim3_d trim4_d run_d start_d]

@@ -1,14 +1,17 @@
 Notch-Thermo offset: comparator threshold before and after the start-up trim, logic in d_cosim
 .include $ROOT/bench/logic_fixture.sp
+* the logic: the Verilator build, as in the cross-condition offset bench. With the Icarus build the
+* largest step had to stay at the d_cosim delay (10 ns; with 50 ns a slow sample's run reported a
+* time reversal in the bridge near the end of the trim); this build has none, and a run takes
+* about 40 % less time at 50 ns
+.model lf_shim d_cosim simulation="$ROOT/build/rtl/notch_shim_vl.so" delay=10n
 .include $ROOT/netlist/notch_wires.sp
 
 vsa vdda 0 pwl(0 0 1u {vdd})
 vsd vddd 0 {vddd}
 * rst_n held low until 27 us: code 16, cal low
 vrst rstn_a 0 pwl(0 0 27u 0 27.001u 1)
-* the clock runs only while the logic trims (rst_n at 27 us, ready about 18.3 us later). The largest
-* step stays at the d_cosim delay, 10 ns: with 50 ns a slow sample's run reported a time reversal
-* in the Icarus bridge near the end of the trim
+* the clock runs only while the logic trims (rst_n at 27 us, ready about 18.3 us later)
 vclkrun clkrun_a 0 pwl(0 1 0.2u 1 0.201u 0 26.8u 0 26.801u 1 46.8u 1 46.801u 0)
 aclkgate [clkrun_a] [clkrun] lf_abr1
 vconv conv_a 0 0
@@ -32,7 +35,7 @@ rinp inps inp 10k
 
 .control
 save v(vdda) v(trip) v(trin) v(ready) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
-tran 20n 80u 0 10n
+tran 20n 80u 0 50n
 let n = length(time) - 1
 let vh = 0.5*v(vdda)[n]
 

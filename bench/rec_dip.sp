@@ -1,6 +1,8 @@
 Notch-Thermo rec_dip: a 10 us dip of vdda to 0.5 V after ready (dip_in_conv = 0) or during a conversion (1)
 .include $ROOT/netlist/notch_analog.sp
 .include $ROOT/bench/logic_fixture.sp
+* the logic: the Icarus build, the largest step at the d_cosim delay
+.model lf_shim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/notch_shim.vvp"] delay=10n
 
 .param dip_in_conv = 0
 .param t_dip = {dip_in_conv > 0.5 ? 25u : 22u}

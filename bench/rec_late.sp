@@ -1,6 +1,8 @@
 Notch-Thermo rec_late: vdda 100 us after vddd, rst_n released at 2 us, trim and a conversion
 .include $ROOT/netlist/notch_analog.sp
 .include $ROOT/bench/logic_fixture.sp
+* the logic: the Icarus build, the largest step at the d_cosim delay
+.model lf_shim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/notch_shim.vvp"] delay=10n
 
 vsa vdda 0 pwl(0 0 100u 0 101u {vdd})
 vsd vddd 0 {vddd}

@@ -1,6 +1,8 @@
 Notch-Thermo rec_ramp: vdda rising over 1 ms, rst_n released at 1.08 V (or at 2 us), trim, and a conversion at the full supply
 .include $ROOT/netlist/notch_analog.sp
 .include $ROOT/bench/logic_fixture.sp
+* the logic: the Icarus build, the largest step at the d_cosim delay
+.model lf_shim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/notch_shim.vvp"] delay=10n
 
 * rst_early = 1: the host releases rst_n at 2 us, before vdda is up
 .param t_ramp = 1m rst_early = 0

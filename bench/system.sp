@@ -1,6 +1,8 @@
 Notch-Thermo system: the whole IP with its logic through d_cosim, power-up, trim, two conversions
 .include $ROOT/netlist/notch_analog.sp
 .include $ROOT/bench/logic_fixture.sp
+* the logic: the Icarus build, the largest step at the d_cosim delay
+.model lf_shim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/notch_shim.vvp"] delay=10n
 
 * supplies and host
 vsa vdda 0 pwl(0 0 1u {vdd})

@@ -18,7 +18,10 @@ LEVELS = tuple(round(0.01 * k, 2) for k in range(61))   # ramp levels, 0 to 0.6 
 # readings, not spread within one; the spread is stated from 1 Hz (all of it counted) and from
 # 1 kHz, the order of the frame rate at which the host reads.
 F_LO = {"1hz": 1.0, "1khz": 1e3}
-WORKERS = int(os.environ.get("MODEL_WORKERS", "3"))   # ngspice runs at a time
+# ngspice runs at a time, one thread each: as many as this process may use. With 3, a planted
+# fault's run (two corners at a time, then the third alone) left five of eight cores idle for
+# 150 s; the runs and their figures are the same at any count.
+WORKERS = int(os.environ.get("MODEL_WORKERS", str(len(os.sched_getaffinity(0)))))
 # The transient's step of the conversion and the noise runs, in ngspice's units; the delay run takes
 # half of it. A bench parameter (signoff sim ... --at t_step=5n) halves it to check that no crossing
 # time moves with the step.
