@@ -52,7 +52,10 @@ tran @t_step@ @t_end@
 meas tran t_pr when v(pulse)=0.6 rise=1
 meas tran t_pf when v(pulse)=0.6 fall=1
 let dv = v(inp) - v(vref)
-meas tran t_x when dv=0 cross=1
+* the ramp meeting Vref after the pulse rose: from the start, while vdda came up, inp and vref
+* both near 0 V crossed each other (slow, 100 C, the extracted core's mismatch sample 1 in the
+* model's records: t_x at the start, Vref 1 nV, delay 21.7 us)
+meas tran t_x when dv=0 rise=1 td=$&t_pr
 * start delay: the core's ramp extrapolated back to 0 V from 20 and 80 mV
 meas tran t20 when v(rampc)=0.02 rise=1
 meas tran t80 when v(rampc)=0.08 rise=1

@@ -24,6 +24,58 @@ convert, startup, loop, comp and system without mismatch, and offset with two fi
 | vdda_low | tt | 1.08 / 1.32 | typical | 27 | supplies apart |
 | vdda_high | tt | 1.32 / 1.08 | typical | 27 | supplies apart |
 
+### On the final netlists (commit ebf70f2)
+
+Run on 2026-12-25 on commit ebf70f2 (the netlists of c57d681: composite comparator units, pair W/L
+60, the inverters on vbi with 2 pF), `make crossings` in two halves of six corners at once (13.9 min
+of wall time each, 47 CPU-min in all), one ngspice thread a run; the comparator bench again at the
+twelve crossings after its kick figure was marked as printed (below). The system bench's figures
+are its first conversion's, except the current change and the ramp step, which are the larger of
+its two conversions'.
+
+| corner | window (us) | pulse (us) | Vref (mV) | Iref (nA) | startup (%) | PM (deg) | comp delay (ns) | decide (us) | kick (uV) | offset after trim (mV) | count error | pulse error (ns) | repeat (ns) | delay in IP (ns) | ramp step (mV) | current change over the ramp (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 9.74 | 9.42 | 300 | 156 | 0.0071 | 91.6 | 79 | 0.21 | 0.46 | 0.39, -0.31 | 0.26 | 13.2 | 1.65 | 103 | -0.22 | -0.22 |
+| ff_cold_low | 8.81 | 8.49 | 334 | 158 | 0.0012 | 91.8 | 69 | 0.18 | 0.47 | -0.21, 0.36 | 0.65 | 12.8 | 2.09 | 91 | -0.19 | -0.31 |
+| ff_hot_low | 4.29 | 3.97 | 170 | 175 | 0.0185 | 90.7 | 72 | 0.19 | 0.39 | -0.00, 0.18 | 0.89 | 7.2 | 0.25 | 87 | -0.18 | -0.35 |
+| sf_cold | 12.85 | 12.53 | 442 | 157 | 0.0293 | 91.3 | 73 | 0.19 | 0.66 | 0.10, -0.03 | 0.76 | 26.4 | 2.10 | 99 | -0.52 | -0.08 |
+| sf_hot | 7.58 | 7.26 | 268 | 166 | 0.0265 | 91.4 | 79 | 0.21 | 0.33 | 0.20, -0.08 | 0.15 | 20.8 | 1.63 | 99 | -0.56 | +0.45 |
+| fs_cold | 11.18 | 10.86 | 366 | 150 | 0.0085 | 91.9 | 77 | 0.20 | 0.27 | 0.04, 0.09 | 0.92 | 8.3 | 2.40 | 107 | -0.12 | -0.30 |
+| fs_hot | 5.76 | 5.43 | 196 | 162 | 0.0342 | 91.1 | 80 | 0.21 | 0.22 | 0.22, -0.01 | 0.47 | 3.1 | 1.25 | 104 | -0.09 | -0.43 |
+| fs_cold_high | 9.52 | 9.20 | 371 | 162 | 0.0014 | 91.5 | 75 | 0.19 | 0.21 | -0.13, 0.28 | 0.19 | 8.3 | 2.07 | 100 | -0.15 | -0.34 |
+| ss_bcs | 11.61 | 11.29 | 486 | 173 | 0.1195 | 91.6 | 74 | 0.17 | 5.92 | -0.05, 0.12 | 0.73 | 22.5 | 2.30 | 92 | -0.21 | -0.41 |
+| ff_wcs | 5.51 | 5.19 | 157 | 150 | 0.0631 | 90.9 | 85 | 0.23 | 0.36 | 0.40, -0.21 | 0.27 | 7.6 | 1.62 | 118 | -0.16 | -0.23 |
+| vdda_low | 10.59 | 10.27 | 358 | 156 | 0.0152 | 91.7 | 73 | 0.19 | 0.57 | 0.10, 0.01 | 0.76 | 20.8 | 2.20 | 97 | -0.17 | -0.26 |
+| vdda_high | 10.57 | 10.25 | 358 | 156 | 0.0064 | 91.6 | 80 | 0.21 | 0.22 | 0.12, 0.02 | 0.69 | 5.2 | 2.40 | 109 | -0.21 | -0.26 |
+
+Limits: window 20 us (stretch 10 us), startup 1 %, phase margin 45 deg, comparator delay 200 ns,
+decide 2 us, kick 0.1 mV, offset ±1 mV, count error 1 count, pulse error 25 ns, repeat 5 ns, delay
+in the IP 200 ns.
+
+What missed on the final netlists:
+
+- **Pulse error at sf_cold: 26.4 ns against 25 ns** (first conversion; the second reads 24.2 ns).
+  The waveforms show the ramp's line starting 0.52 mV below 0 V and the ramp 0.26 mV below its
+  line at the crossing, and Vref 9-19 mV low at each conversion's start after the ramp's reset
+  (design failures). Not mended; it stands in the pending list with its figure. The count error
+  there is 0.76.
+- **The current change over the ramp exceeds its 0.3 % budget at six crossings** (0.31-0.45 %:
+  ff_cold_low -0.31, ff_hot_low -0.35, sf_hot +0.45, fs_hot -0.43, fs_cold_high -0.34, ss_bcs
+  -0.41; fs_cold reads -0.297). It is a budget of the row pulse_crossing, not a row: its effect on
+  the pulse is inside that row's figure, which compares the pulse with the ramp's own crossing time
+  on its mid-ramp line. At those six crossings the pulse error reads 3.1-22.5 ns, within 25 ns.
+- The stretch window (10 us) is missed at sf_cold, fs_cold, ss_bcs, vdda_low and vdda_high
+  (10.57-12.85 us), as at the typical and slow corners; the 10 us window is the next planned change.
+
+In the first run of this table signoff did not judge the comparator bench's kick at eleven
+crossings ('not measured': 0.2-0.7 uV against the 0.1 mV limit, "so it seems not to be printed in
+mV"); it judged it at ss_bcs (5.9 uV). In CI the slow corner's 4.3 uV stands among the three
+corners' values and the row was judged. The comparator bench now marks kick_mv as printed
+(signoff/notch.toml), and its rerun at the twelve crossings judged the kick met at each, with the
+same figures as the first run.
+
+### Earlier runs
+
 Run on 2026-12-24 on the netlists of commit 7a34b60 (schematics with the wire estimates), with
 the conversion and system benches of this change. CPU time 62 min for the twelve corners, on one
 ngspice thread a run.
@@ -174,110 +226,133 @@ every device can be probed) at the five corners of `tests/cases/headroom.toml` a
 with their passives) and the skewed processes at the supply end where each has least headroom
 (sf at 1.08 V, fs at 1.32 V, typical passives). In each run the core charges Cref with the ramp
 held at Vref (the end of a ramp) and the comparator sits at its threshold at code 16 in
-conversion. The run prints VDS - VDsat (PSP's vsat), VDS and VDsat of each kit device's inner
-instance. The script fails when a device gives no value, when a run did not reach the threshold,
-or when a margin is below 50 mV. The table gives each device's least margin and where; copies of
-one device share a row with their worst member.
+conversion: the deck closes a loop around the comparator for its one operating point and checks
+that point's threshold against a transient triangle after it opens the loop (at most 0.1 mV
+apart). The run prints VDS - VDsat (PSP's vsat), VDS, VDsat and the drain current of each listed
+kit device's inner instance.
 
-Not listed, because they are not meant to be saturated: switches and logic, the comparator's
-R-2R ladders (their split is exact at any VDS while the legs end at one potential), the core's
-triode device XN1, the always-on XPon (its current follows vdda on purpose), the start-up devices
-(off once started) and both sides of the bias-good and supply-level current comparators (one side
-is in triode once the decision is taken), except the supply level's input branch, which must be
-saturated above its level.
+Each device is judged by its role in `tests/cases/headroom.toml` (the design review's R6-5):
 
-Run on 2026-12-24 on the netlists of this change (comparator without local diode cascodes, cascode
-bias diode l=9u). 108 devices read in 15 runs, 39 below 50 mV (in bold):
+- saturated: a current source, the cascode of a copy, or a gain device at the threshold (the pair,
+  the inverters' pull-downs): VDS - VDsat at least 50 mV in all 15 runs;
+- diode: VDS = VGS by construction, not judged;
+- held: a copy held at its diode's VDS (XNb, XNi1-5, the comparator load's copy at balance), a
+  diode's own cascode (XP3c, judged by the charging copy's and Vref's copy's currents against the
+  diode XP3, as its VSD sets theirs), and the comparator's tail and trim composites (the lower
+  and the upper device of each): the drain current against the diode's from the same run, within
+  0.5 % in the signal path and 2 % for bias copies;
+- level: the supply level's input branch, judged by the level rows (level_on,
+  level_on_mismatch, level_fall_mismatch, level_hysteresis, level_trim).
 
-| device | least VDS - VDsat (mV) | VDS (mV) | VDsat (mV) | where | copy |
+The script fails on any miss, on a device without a role or a role for a device the deck does not
+list, and on a run it cannot read. Not listed, because they are not meant to be saturated:
+switches and logic, the comparator's R-2R ladders (their split is exact at any VDS while the legs
+end at one potential), the core's triode device XN1, the always-on XPon (its current follows vdda
+on purpose), the start-up devices (off once started) and both sides of the bias-good and
+supply-level current comparators (one side is in triode once the decision is taken).
+
+Run of `make headroom` on 2026-12-25 on the netlists of commit ebf70f2 (those of c57d681): 113
+devices in 15 runs, 88 judged (30 saturated, 58 held), 25 not judged here (diodes and the level's
+branch), none missed. Copies of one device share a row with their worst member; the detail gives a
+held device's own VDS - VDsat where its current error is worst.
+
+| device | role | least margin (mV) or largest current error (%) | limit | where | detail |
 |---|---|---|---|---|---|
-| xcore.xp3 | 51 | 170 | 119 | hr_fast, 0 C |  |
-| xcore.xp3c | **-49** | 90 | 138 | hr_fast, 100 C |  |
-| xcore.xp1a | 52 | 171 | 119 | hr_fast, 0 C |  |
-| xcore.xp1ac | 241 | 377 | 136 | hr_slow, 100 C |  |
-| xcore.xp1b | 52 | 171 | 119 | hr_fast, 0 C |  |
-| xcore.xp1bc | 241 | 377 | 136 | hr_slow, 100 C |  |
-| xcore.xp4 | 52 | 171 | 119 | hr_fast, 0 C |  |
-| xcore.xp4c | 205 | 307 | 102 | hr_slow, 0 C |  |
-| xcore.xpb | 245 | 502 | 257 | hr_fast, 100 C |  |
-| xcore.xpr | 52 | 171 | 119 | hr_fast, 0 C |  |
-| xcore.xprc | 328 | 429 | 102 | hr_slow, 0 C |  |
-| xcore.xpl | **-26** | 93 | 119 | hr_slow, 0 C |  |
-| xcore.xplc | **-129** | 8 | 137 | hr_slow, 0 C |  |
-| xcore.xplr | 242 | 419 | 177 | hr_fast, 100 C |  |
-| xcore.xpn | 52 | 171 | 119 | hr_fast, 0 C |  |
-| xcore.xpnc | 205 | 307 | 102 | hr_slow, 0 C |  |
-| xcore.xpch | 52 | 171 | 119 | hr_fast, 0 C |  |
-| xcore.xpchc | 306 | 408 | 102 | hr_slow, 0 C |  |
-| xcore.xn2 | 92 | 306 | 214 | hr_fast, 100 C |  |
-| xcore.xn4 | **-37** | 104 | 141 | hr_fast, 100 C |  |
-| xcore.xn3 | 108 | 241 | 133 | hr_fast, 100 C |  |
-| xcore.xn4c | 55 | 231 | 176 | hr_fast, 100 C |  |
-| xcore.xn3c | 122 | 220 | 99 | hr_slow, 0 C |  |
-| xcore.xnb | **-31** | 110 | 141 | hr_fast, 100 C |  |
-| xcore.xnbc | 100 | 230 | 130 | hr_slow, 0 C |  |
-| xcore.xnr2 | **-48** | 89 | 137 | hr_fast, 100 C |  |
-| xcore.xnr1 | **-58** | 79 | 137 | hr_fast, 100 C |  |
-| xcore.xnd0 | **-17** | 126 | 143 | hr_fast, 100 C |  |
-| xcore.xnl | **-37** | 104 | 141 | hr_fast, 100 C |  |
-| xcore.xnbdc | 55 | 231 | 176 | hr_fast, 100 C |  |
-| xcore.xnbd | **-37** | 104 | 141 | hr_fast, 100 C |  |
-| xcore.xni1-xni5 | **-31** | 110 | 141 | hr_fast, 100 C | xcore.xni5 |
-| xcore.xni1c-xni5c | 86 | 216 | 130 | hr_slow, 0 C | xcore.xni5c |
-| xcomp.xlk | 252 | 520 | 268 | hr_fast, 100 C |  |
-| xcomp.xlb0-xlb3 | 159 | 316 | 157 | hr_fast, 100 C | xcomp.xlb0 |
-| xcomp.xtu0-xtu15 | 57 | 176 | 119 | hr_slow, 0 C | xcomp.xtu0 |
-| xcomp.xtc0-xtc15 | **-65** | 40 | 105 | hr_slow, 0 C | xcomp.xtc0 |
-| xcomp.xm1-xm2 | 80 | 215 | 135 | hr_fast, 100 C | xcomp.xm1 |
-| xcomp.xi1u0-xi1u1 | 59 | 179 | 120 | hr_fast, 0 C | xcomp.xi1u0 |
-| xcomp.xi1c0-xi1c1 | 349 | 485 | 136 | hr_slow, 100 C | xcomp.xi1c0 |
-| xcomp.xi2u0-xi2u3 | 59 | 178 | 120 | hr_fast, 0 C | xcomp.xi2u0 |
-| xcomp.xi2c0-xi2c3 | 168 | 304 | 136 | hr_slow, 100 C | xcomp.xi2c0 |
-| xcomp.xc4u0-xc4u3 | 54 | 173 | 119 | hr_slow, 0 C | xcomp.xc4u0 |
-| xcomp.xc4c0-xc4c3 | **-71** | 34 | 106 | hr_slow, 0 C | xcomp.xc4c0 |
-| xcomp.xc3u0-xc3u1 | 55 | 175 | 119 | hr_slow, 0 C | xcomp.xc3u0 |
-| xcomp.xc3c0-xc3c1 | **-68** | 37 | 105 | hr_slow, 0 C | xcomp.xc3c0 |
-| xcomp.xml1-xml2 | **18** | 167 | 149 | hr_fast, 100 C | xcomp.xml2 |
-| xcomp.xi1n | 77 | 226 | 148 | hr_fast, 100 C |  |
-| xcomp.xi2n | 379 | 540 | 161 | hr_sf_low, 100 C |  |
+| xcore.xp3 | diode | not judged | | | |
+| xcore.xp3c | held (signal) | +0.052 | within 0.5 | hr_fast, 100 C | xcore.xpch against xcore.xp3; xp3c's own VDS - VDsat -49 mV |
+| xcore.xp1a | saturated | 52 | >= 50 | hr_fast, 0 C | VDS 171, VDsat 119 mV |
+| xcore.xp1ac | saturated | 241 | >= 50 | hr_slow, 100 C | VDS 377, VDsat 136 mV |
+| xcore.xp1b | saturated | 52 | >= 50 | hr_fast, 0 C | VDS 171, VDsat 119 mV |
+| xcore.xp1bc | saturated | 241 | >= 50 | hr_slow, 100 C | VDS 377, VDsat 136 mV |
+| xcore.xp4 | saturated | 52 | >= 50 | hr_fast, 0 C | VDS 171, VDsat 119 mV |
+| xcore.xp4c | saturated | 205 | >= 50 | hr_slow, 0 C | VDS 307, VDsat 102 mV |
+| xcore.xpb | diode | not judged | | | |
+| xcore.xpr | saturated | 52 | >= 50 | hr_fast, 0 C | VDS 171, VDsat 119 mV |
+| xcore.xprc | saturated | 328 | >= 50 | hr_slow, 0 C | VDS 429, VDsat 102 mV |
+| xcore.xpl | level | the level rows | | | |
+| xcore.xplu | level | the level rows | | | |
+| xcore.xplr | level | the level rows | | | |
+| xcore.xpn | saturated | 52 | >= 50 | hr_fast, 0 C | VDS 171, VDsat 119 mV |
+| xcore.xpnc | saturated | 205 | >= 50 | hr_slow, 0 C | VDS 307, VDsat 102 mV |
+| xcore.xpch | saturated | 52 | >= 50 | hr_fast, 0 C | VDS 171, VDsat 119 mV |
+| xcore.xpchc | saturated | 306 | >= 50 | hr_slow, 0 C | VDS 408, VDsat 102 mV |
+| xcore.xn2 | diode | not judged | | | |
+| xcore.xn4 | diode | not judged | | | |
+| xcore.xn3 | saturated | 108 | >= 50 | hr_fast, 100 C | VDS 241, VDsat 133 mV |
+| xcore.xn4c | diode | not judged | | | |
+| xcore.xn3c | saturated | 122 | >= 50 | hr_slow, 0 C | VDS 220, VDsat 99 mV |
+| xcore.xnb | held (bias) | +1.443 | within 2.0 | hr_fast, 100 C | xcore.xnb against xcore.xn4; xnb's own VDS - VDsat -31 mV |
+| xcore.xnbc | saturated | 100 | >= 50 | hr_slow, 0 C | VDS 230, VDsat 130 mV |
+| xcore.xnr2 | diode | not judged | | | |
+| xcore.xnr1 | diode | not judged | | | |
+| xcore.xnd0 | diode | not judged | | | |
+| xcore.xnl | level | the level rows | | | |
+| xcore.xnbdc | diode | not judged | | | |
+| xcore.xnbd | diode | not judged | | | |
+| xcore.xni1-xni5 | held (bias) | +1.805 | within 2.0 | hr_fast, 100 C | xcore.xni1 against xcore.xnbd; xni1's own VDS - VDsat -29 mV |
+| xcore.xni1c-xni5c | saturated | 240 | >= 50 | hr_slow, 0 C | VDS 368, VDsat 129 mV, xni5c |
+| xcomp.xlb0-xlb3 | diode | not judged | | | |
+| xcomp.xlc0-xlc3 | diode | not judged | | | |
+| xcomp.xib | diode | not judged | | | |
+| xcomp.xic | diode | not judged | | | |
+| xcomp.xtu0-xtu15 | held (signal) | -0.210 | within 0.5 | hr_slow, 0 C | xcomp.xtu0 against xcomp.xlb0; xtu0's own VDS - VDsat -29 mV |
+| xcomp.xtc0-xtc15 | held (signal) | -0.212 | within 0.5 | hr_slow, 0 C | xcomp.xtc0 against xcomp.xlb0; xtc0's own VDS - VDsat 27 mV |
+| xcomp.xm1-xm2 | saturated | 80 | >= 50 | hr_fast, 100 C | VDS 215, VDsat 135 mV, xm1 |
+| xcomp.xi1u0-xi1u1 | held (bias) | +1.030 | within 2.0 | hr_fast, 0 C | xcomp.xi1u0 against xcomp.xib; xi1u0's own VDS - VDsat -59 mV |
+| xcomp.xi1c0-xi1c1 | saturated | 493 | >= 50 | hr_slow, 0 C | VDS 593, VDsat 100 mV, xi1c0 |
+| xcomp.xi2u0-xi2u3 | held (bias) | +0.558 | within 2.0 | hr_fast, 0 C | xcomp.xi2u0 against xcomp.xib; xi2u0's own VDS - VDsat -59 mV |
+| xcomp.xi2c0-xi2c3 | saturated | 318 | >= 50 | hr_sf_low, 100 C | VDS 453, VDsat 135 mV, xi2c0 |
+| xcomp.xc4u0-xc4u3 | held (signal) | -0.234 | within 0.5 | hr_slow, 0 C | xcomp.xc4u0 against xcomp.xlb0; xc4u0's own VDS - VDsat -29 mV |
+| xcomp.xc4c0-xc4c3 | held (signal) | -0.235 | within 0.5 | hr_slow, 0 C | xcomp.xc4c0 against xcomp.xlb0; xc4c0's own VDS - VDsat 18 mV |
+| xcomp.xc3u0-xc3u1 | held (signal) | -0.221 | within 0.5 | hr_slow, 0 C | xcomp.xc3u0 against xcomp.xlb0; xc3u0's own VDS - VDsat -29 mV |
+| xcomp.xc3c0-xc3c1 | held (signal) | -0.222 | within 0.5 | hr_slow, 0 C | xcomp.xc3c0 against xcomp.xlb0; xc3c0's own VDS - VDsat 23 mV |
+| xcomp.xi1n | saturated | 78 | >= 50 | hr_fast, 100 C | VDS 226, VDsat 149 mV |
+| xcomp.xi2n | saturated | 378 | >= 50 | hr_sf_low, 100 C | VDS 540, VDsat 162 mV |
+| xcomp.xml1 | diode | not judged | | | |
+| xcomp.xml2 | held (signal) | -0.311 | within 0.5 | hr_slow, 100 C | xcomp.xml2 against xcomp.xml1; xml2's own VDS - VDsat 104 mV |
 
-What misses, and why:
+Threshold of each run's operating point against its transient's: 0.065 mV apart at most (at most 0.1).
 
-- Comparator tail and trim cascodes at slow (0 and 50 C) and sf, 1.08 V, 0 C. The tail's drain is
-  at Vref + VSG of the pair (0.864 V at slow, 0 C), which leaves 0.216 V against about 0.315 V for
-  a saturated main and cascode with 50 mV each. The mains keep their margin and the tail and
-  step rows hold. The design failures (notch_comp) give the attempts without a cascode.
-- Comparator load at ff, 1.32 V, 100 C: the pair's VSD and the load's VGS share 383 mV, about
-  1 mV short of both margins; longer loads trade one for the other.
-- Core: XP3c at ff, 100 C (VDS 90 mV); the weak-inversion
-  diodes and copies at ff, 100 C (XN4, XNb, XNr1, XNr2, XNd0, XNl, XNbd and the comparator bias
-  sinks XNi1-XNi5 with VDS 79-126 mV against VDsat 137-143 mV); the supply level's input branch
-  XPl/XPlc at slow, 0 C (1.08 V is just above the level where bgood rises, 1.04 V at most).
+What the margins say:
+
+- The core's cascoded pMOS copies keep 52 mV at ff, 1.32 V, 0 C, 2 mV above the bar.
+- XP3c sits 49 mV below its VDsat at ff, 100 C, as before, but the copies it sets read within
+  0.052 % of the diode's current; the weak-inversion bias sinks XNb and XNi1-5, 29-31 mV below
+  VDsat, hold 1.44 % and 1.81 % against 2 %.
+- The comparator's composite units read within 0.21-0.24 % of their diodes' current at slow, 0 C,
+  the worst point. Their upper devices keep only 18-27 mV above VDsat there (the tail's upper device has
+  123 mV of the 0.216 V between vdda and ts1, its lower device the other 93 mV): a composite sits
+  near its knee
+  at ss, 1.08 V, 0 C, as the row level_trim_mismatch also shows (its step is about 1.3 % smaller
+  at the rise of bgood than at 1.32 V; out of reach, in the pending list).
+- The comparator load's copy reads within 0.31 % of the diode's current at slow, 100 C (its own
+  margin 104 mV).
 
 ## The comparator at the crossings (composite units)
 
 The comparator bench takes its thresholds from triangles after a powered-up start (no operating
-points). It ran once at each crossing at the corner's own temperature, on the netlists of commit
-8fdd86a (composite current units, the inverters on vbi with 2 pF), 2026-12-25, one ngspice thread a
-run, about 26 CPU-min for the twelve corners. Every figure has a value and meets its row.
+points). It ran once at each crossing at the corner's own temperature, on commit ebf70f2 with its
+kick marked as printed (the netlists of c57d681), 2026-12-25, one ngspice thread a run, 22 CPU-min
+for the twelve corners. Every figure has a value and meets its row; each equals the one of the
+earlier run on 8fdd86a's comparator, which is the same netlist.
 
-| corner | decide (us) | delay (ns) | delay change (ns) | step at 1.08 V (%) | tail at 1.08 V (%) | transition (LSB) | kick (mV) | edges a side |
+| corner | decide (us) | delay (ns) | delay change (ns) | step at 1.08 V (%) | tail at 1.08 V (%) | transition (LSB) | kick (uV) | edges a side |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 0.213 | 79.3 | 7.15 | 99.44 | 99.46 | 0.923 | 0.0005 | 1 |
-| ff_cold_low | 0.176 | 69.5 | 6.75 | 99.52 | 99.53 | 0.924 | 0.0005 | 1 |
-| ff_hot_low | 0.187 | 71.6 | 5.73 | 99.24 | 99.26 | 0.922 | 0.0004 | 1 |
-| sf_cold | 0.189 | 73.0 | 5.61 | 99.44 | 99.45 | 0.925 | 0.0007 | 1 |
-| sf_hot | 0.210 | 78.6 | 6.96 | 99.47 | 99.49 | 0.923 | 0.0003 | 1 |
-| fs_cold | 0.197 | 76.7 | 7.60 | 99.46 | 99.47 | 0.926 | 0.0003 | 1 |
-| fs_hot | 0.209 | 80.3 | 6.91 | 99.31 | 99.33 | 0.921 | 0.0002 | 1 |
-| fs_cold_high | 0.190 | 75.0 | 7.04 | 99.46 | 99.47 | 0.926 | 0.0002 | 1 |
-| ss_bcs | 0.170 | 73.9 | 2.46 | 99.19 | 99.30 | 0.909 | 0.0059 | 1 |
-| ff_wcs | 0.229 | 85.5 | 6.28 | 99.17 | 99.19 | 0.922 | 0.0004 | 1 |
-| vdda_low | 0.189 | 72.6 | 6.72 | 99.48 | 99.49 | 0.931 | 0.0006 | 1 |
-| vdda_high | 0.208 | 80.0 | 6.90 | 99.48 | 99.49 | 0.935 | 0.0002 | 1 |
+| ss_hot | 0.213 | 79.3 | 7.15 | 99.44 | 99.46 | 0.923 | 0.46 | 1 |
+| ff_cold_low | 0.176 | 69.5 | 6.75 | 99.52 | 99.53 | 0.924 | 0.47 | 1 |
+| ff_hot_low | 0.187 | 71.6 | 5.73 | 99.24 | 99.26 | 0.922 | 0.39 | 1 |
+| sf_cold | 0.189 | 73.0 | 5.61 | 99.44 | 99.45 | 0.925 | 0.66 | 1 |
+| sf_hot | 0.210 | 78.6 | 6.96 | 99.47 | 99.49 | 0.923 | 0.33 | 1 |
+| fs_cold | 0.197 | 76.7 | 7.60 | 99.46 | 99.47 | 0.926 | 0.27 | 1 |
+| fs_hot | 0.209 | 80.3 | 6.91 | 99.31 | 99.33 | 0.921 | 0.22 | 1 |
+| fs_cold_high | 0.190 | 75.0 | 7.04 | 99.46 | 99.47 | 0.926 | 0.21 | 1 |
+| ss_bcs | 0.170 | 73.9 | 2.46 | 99.19 | 99.30 | 0.909 | 5.92 | 1 |
+| ff_wcs | 0.229 | 85.5 | 6.28 | 99.17 | 99.19 | 0.922 | 0.36 | 1 |
+| vdda_low | 0.189 | 72.6 | 6.72 | 99.48 | 99.49 | 0.931 | 0.57 | 1 |
+| vdda_high | 0.208 | 80.0 | 6.90 | 99.48 | 99.49 | 0.935 | 0.22 | 1 |
 
 Limits: decide 2 us, delay 200 ns, delay change 10 ns, step and tail 99-101 %, transition
-1 ± 0.25 LSB, kick 0.1 mV; edges a side is the most trip edges on one side of any threshold
+1 ± 0.25 LSB, kick 0.1 mV (here in uV); edges a side is the most trip edges on one side of any threshold
 triangle (0.1 mV/us). With the previous comparator the same bench gave no decide or kick figure at
 ss_bcs, where trip oscillated near its threshold, and 98.81 % for the step there.
 
@@ -301,55 +376,39 @@ composite diodes on the core's ibp sink, at 1.08 V against 1.32 V, 0 C:
 judged conversion within the system bench's limits (pulse error 25 ns, delay 200 ns, count error
 1 count).
 
-Run on 2026-12-24 on commit 1e20b91 (netlists of d8bff92), with the logic of this change
-(rtl/notch_ctrl.sv: error set by bias loss, never cleared by an accepted conv). CPU time 70-100 s a
-run. All fifteen runs pass.
+Run on 2026-12-25 on commit ebf70f2 (the netlists of c57d681, the logic's re-trim after the 1 ms
+dwell), `make records` (10.6 min of wall time, 26 CPU-min), one ngspice thread a run. All fifteen
+runs pass.
 
-| run | corner | bgood at vdda (V) | ready at vdda (V) | trim code | other checks | pulse error (ns) | delay (ns) | count error | failures |
-|---|---|---|---|---|---|---|---|---|---|
-| 1 ms ramp, rst_n at 1.08 V | typical | 0.92 | 1.10 | 16 | bgood steady | 14.4 | 110 | 0.60 | 0 |
-| | slow | 1.03 | 1.08 | 16 | bgood steady | 16.2 | 116 | 0.10 | 0 |
-| | fast | 0.92 | 1.10 | 16 | bgood steady | 10.4 | 103 | 0.00 | 0 |
-| 1 ms ramp, rst_n at 2 us | typical | 0.92 | 0.94 | 16 | bgood steady | 14.4 | 110 | 0.60 | 0 |
-| | slow | 1.03 | 1.05 | 16 | bgood steady | 14.6 | 117 | 0.30 | 0 |
-| | fast | 0.92 | 0.94 | 16 | bgood steady | 10.4 | 103 | 0.00 | 0 |
-| vdda 100 us after vddd, rst_n at 2 us | typical | full (101.1 us) | full (119.4 us) | 16 | nothing before vdda | 10.3 | 110 | 0.40 | 0 |
-| | slow | full (101.6 us) | full (119.8 us) | 16 | nothing before vdda | 17.5 | 116 | 0.14 | 0 |
-| | fast | full (100.8 us) | full (119.1 us) | 16 | nothing before vdda | 6.4 | 103 | 0.84 | 0 |
-| dip to 0.5 V after ready | typical | fell | again at 50.8 us | 16 | error stays low | 12.4 | 110 | 0.55 | 0 |
-| | slow | fell | again at 51.5 us | 16 | error stays low | 19.1 | 116 | 0.31 | 0 |
-| | fast | fell | again at 50.5 us | 16 | error stays low | 7.1 | 103 | 0.94 | 0 |
-| dip to 0.5 V during a conversion | typical | fell | again at 53.8 us | 16 | error set, cleared by the next conversion | 10.9 | 110 | 0.40 | 0 |
-| | slow | fell | again at 54.6 us | 16 | error set, cleared by the next conversion | 17.2 | 116 | 0.14 | 0 |
-| | fast | fell | again at 53.5 us | 16 | error set, cleared by the next conversion | 6.4 | 103 | 0.85 | 0 |
-
-The sequences behave as specified. With rst_n released early, bgood's supply check holds the trim
-until vdda is 0.92 V (typical, fast) or 1.03 V (slow), and the trim keeps the same code as the run
-that waits for 1.08 V. Nothing happens while vdda is missing. A dip after ready clears ready and the
-logic trims again. A dip during a conversion cuts it and sets error, which stays set through the
-next trim and is cleared when the next conversion ends. On the earlier netlists (7a34b60) the same
-runs passed every sequence check and missed only the pulse error at typical and slow (25-45 ns),
-through the ramp's starting step.
-
-**`make record-ramp-early` on this change's netlists.** Run on 2026-12-25 on the tree of commit 983ae7f
-(composite comparator, pair W/L 60, 2 pF on vbi, the logic's re-trim after the 1 ms dwell). Before the comparator's change it missed its pulse error at slow
-(30.0 ns against 25, trim taken at vdda 1.026 V). The other records but record-dip-conv (below) are not rerun
-yet (the pending list, project:reruns).
-
-| run | corner | bgood (µs) | ready (µs) | trim code | bgood fell | pulse (µs) | pulse error (ns) | delay (ns) | count error | failures |
+| run | corner | trim code | bgood (µs) | ready (µs) | other checks | pulse (µs) | pulse error (ns) | delay (ns) | count error | failures |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 ms ramp, rst_n at 2 us | typical | 763.3 | 781.6 | 16 | no | 10.259 | 21.2 | 103 | 0.9 | 0 |
-| | slow | 953.4 | 971.7 | 16 | no | 15.496 | 22.1 | 109 | 0.6 | 0 |
-| | fast | 694.1 | 712.5 | 16 | no | 3.973 | 0.6 | 97 | 0.3 | 0 |
+| 1 ms ramp, rst_n at 1.08 V | typical | 16 | 763.3 | 918.3 | bgood fell: no | 10.259 | 21.2 | 103 | 0.90 | 0 |
+|  | slow | 16 | 953.4 | 1018.3 | bgood fell: no | 15.497 | 22.1 | 109 | 0.70 | 0 |
+|  | fast | 16 | 694.1 | 836.5 | bgood fell: no | 3.973 | 0.6 | 97 | 0.30 | 0 |
+| 1 ms ramp, rst_n at 2 us | typical | 16 | 763.3 | 781.6 | bgood fell: no | 10.259 | 21.2 | 103 | 0.90 | 0 |
+|  | slow | 16 | 953.4 | 971.7 | bgood fell: no | 15.496 | 22.1 | 109 | 0.60 | 0 |
+|  | fast | 16 | 694.1 | 712.5 | bgood fell: no | 3.973 | 0.6 | 97 | 0.30 | 0 |
+| vdda 100 us after vddd, rst_n at 2 us | typical | 16 | 101.1 | 119.4 | failures before vdda: 0 | 10.259 | 12.6 | 103 | 0.89 | 0 |
+|  | slow | 16 | 101.7 | 120.0 | failures before vdda: 0 | 15.497 | 19.4 | 109 | 0.72 | 0 |
+|  | fast | 16 | 100.8 | 119.0 | failures before vdda: 0 | 3.973 | 6.3 | 97 | 0.28 | 0 |
+| dip to 0.5 V after ready | typical | 16 | - | - | bgood fell, ready again at 50.97 µs, error after the dip 0, after the next conversion 0 | 10.258 | 12.8 | 103 | 0.85 | 0 |
+|  | slow | 16 | - | - | bgood fell, ready again at 51.73 µs, error after the dip 0, after the next conversion 0 | 15.496 | 19.3 | 109 | 0.65 | 0 |
+|  | fast | 16 | - | - | bgood fell, ready again at 50.58 µs, error after the dip 0, after the next conversion 0 | 3.973 | 7.3 | 97 | 0.31 | 0 |
+| dip to 0.5 V during a conversion | typical | 16 | - | - | bgood fell, ready again at 53.97 µs, error after the dip 1, after the next conversion 0 | 10.259 | 13.1 | 103 | 0.89 | 0 |
+|  | slow | 16 | - | - | bgood fell, ready again at 54.77 µs, error after the dip 1, after the next conversion 0 | 15.497 | 20.1 | 109 | 0.72 | 0 |
+|  | fast | 16 | - | - | bgood fell, ready again at 53.58 µs, error after the dip 1, after the next conversion 0 | 3.973 | 7.4 | 97 | 0.28 | 0 |
 
-**`make record-dip-conv` on the same netlists.** Run on 2026-12-25 on commit 2323455, after its
-PWL mend (t_conv = 0 had given vconv two points at 0 s). All three pass:
+The sequences behave as specified. With rst_n released at 2 us, bgood's supply check holds the
+trim until vdda is about 0.92 V (typical, fast) or 1.03 V (slow), and the trim keeps the code of
+the run that waits for 1.08 V; the logic trims again at the first conversion request 1 ms after
+ready. Nothing happens while vdda is missing. A dip after ready clears ready and the logic trims
+again. A dip during a conversion cuts it and sets error, which stays set through the next trim and
+is cleared when the next conversion ends.
 
-| run | corner | trim code | bgood fell | ready again (µs) | error after the dip | error after the next conversion | pulse (µs) | pulse error (ns) | delay (ns) | count error | failures |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| dip to 0.5 V during a conversion | typical | 16 | yes | 53.97 | 1 | 0 | 10.259 | 13.1 | 103 | 0.89 | 0 |
-| | slow | 16 | yes | 54.77 | 1 | 0 | 15.497 | 20.1 | 109 | 0.72 | 0 |
-| | fast | 16 | yes | 53.58 | 1 | 0 | 3.973 | 7.4 | 97 | 0.29 | 0 |
+Earlier runs: on commit 1e20b91 (before the comparator's composite units) all fifteen passed with
+pulse errors of 6.4-19.1 ns; on 7a34b60 every sequence check passed and the pulse error missed at
+typical and slow (25-45 ns), through the ramp's starting step; on 983ae7f's comparator before its
+inverter bias, record-ramp-early missed its pulse error at slow (30.0 ns against 25).
 
 ## Cref 20 % larger
 

@@ -160,12 +160,18 @@ The model bench prints both (sigma_dt_ns_1hz, sigma_dt_ns_1khz).
 
 | corner | core | kind | runs | dt at 0 / 50 / 100 C (us) | model vs transistors, worst (%) | linearity, model every degree (C) | linearity, transistors 10 C steps (C) | gap (C) | resolution (C per count) | sigma_dt from 1 Hz / 1 kHz, worst (ns) | slope spread (ns/C, sd) | one-point error (C) | two-point error (C) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | extracted | nominal | 1 of 1 | 11.693 / 9.028 / 6.329 | 0.037 | 0.39 | 0.38 | 0.01 | 0.186 | 13.07 / 10.57 | - | 0.47 | 0.39 |
-| typical | schematic | nominal | 1 of 1 | 11.474 / 8.859 / 6.209 | 0.017 | 0.40 | 0.40 | 0.01 | 0.190 | 12.91 / 10.47 | - | 1.39 | 0.40 |
-| slow | extracted | nominal | 1 of 1 | 15.501 / 12.548 / 9.434 | 0.018 | 1.33 | 1.33 | 0.00 | 0.165 | 17.44 / 13.94 | - | 7.90 | 1.33 |
-| slow | schematic | nominal | 1 of 1 | 15.233 / 12.335 / 9.272 | 0.010 | 1.39 | 1.39 | 0.00 | 0.168 | 17.19 / 13.76 | - | 6.95 | 1.39 |
-| fast | extracted | nominal | 1 of 1 | 8.487 / 6.174 / 3.978 | 0.053 | 1.45 | 1.42 | 0.03 | 0.222 | 10.07 / 8.48 | - | 9.18 | 1.45 |
-| fast | schematic | nominal | 1 of 1 | 8.311 / 6.046 / 3.893 | 0.014 | 1.44 | 1.42 | 0.02 | 0.226 | 9.94 / 8.40 | - | 9.99 | 1.44 |
+| typical | extracted | nominal | 1 of 1 | 11.685 / 9.020 / 6.320 | 0.052 | 0.39 | 0.38 | 0.01 | 0.186 | 12.83 / 10.27 | - | 0.47 | 0.39 |
+| typical | extracted | mismatch | 4 of 3 | 11.685 / 9.020 / 6.320 (seed typical) | 0.056 | 0.83 | 0.84 | 0.01 | 0.200 | 13.46 / 10.75 | 2.836 | 4.27 | 0.83 |
+| typical | schematic | nominal | 1 of 1 | 11.467 / 8.851 / 6.199 | 0.030 | 0.40 | 0.40 | 0.00 | 0.190 | 12.68 / 10.18 | - | 1.38 | 0.40 |
+| typical | schematic | mismatch | 4 of 3 | 11.467 / 8.851 / 6.199 (seed typical) | 0.030 | 0.72 | 0.73 | 0.00 | 0.200 | 12.75 / 10.23 | 1.280 | 4.20 | 0.72 |
+| slow | extracted | nominal | 1 of 1 | 15.493 / 12.537 / 9.421 | 0.031 | 1.32 | 1.32 | 0.00 | 0.165 | 16.95 / 13.32 | - | 7.92 | 1.32 |
+| slow | extracted | mismatch | 4 of 3 | 15.493 / 12.537 / 9.421 (seed slow) | 0.044 | 1.84 | 1.85 | 0.02 | 0.178 | 17.75 / 13.90 | 3.433 | 11.09 | 1.84 |
+| slow | schematic | nominal | 1 of 1 | 15.225 / 12.323 / 9.258 | 0.023 | 1.38 | 1.37 | 0.00 | 0.168 | 16.72 / 13.16 | - | 6.97 | 1.38 |
+| slow | schematic | mismatch | 2 of 3 | 15.225 / 12.323 / 9.258 (seed slow) | 0.023 | 1.38 | 1.37 | 0.00 | 0.168 | 16.72 / 13.16 | 0.106 | 6.97 | 1.38 |
+| fast | extracted | nominal | 1 of 1 | 8.481 / 6.168 / 3.971 | 0.075 | 1.45 | 1.42 | 0.03 | 0.222 | 9.93 / 8.31 | - | 9.17 | 1.45 |
+| fast | extracted | mismatch | 4 of 3 | 8.481 / 6.168 / 3.971 (seed fast) | 0.076 | 1.70 | 1.68 | 0.03 | 0.237 | 10.40 / 8.70 | 2.262 | 11.49 | 1.70 |
+| fast | schematic | nominal | 1 of 1 | 8.305 / 6.039 / 3.886 | 0.035 | 1.44 | 1.42 | 0.02 | 0.226 | 9.81 / 8.24 | - | 9.98 | 1.44 |
+| fast | schematic | mismatch | 4 of 3 | 8.305 / 6.039 / 3.886 (seed fast) | 0.035 | 1.44 | 1.42 | 0.02 | 0.238 | 9.88 / 8.30 | 1.008 | 11.60 | 1.44 |
 <!-- model: end -->
 
 These records ran on the model's branch (commit 50a6f8c), before the comparator's bias change and the

@@ -74,6 +74,20 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   only 38-40 mV above VDsat at ff/0 C); a weaker P3c, w=1u l=2u (P3 20 mV above, P3c still 28 mV
   short); P3 as a plain diode (the loop lost its operating point: Iref 83 nA, N3 in triode). A change
   of the mirror's architecture is left to the lead's review.
+- **Pulse error 26.4 ns against 25 ns at the crossing sf_cold (sf, 1.2 V, 0 C; not mended).** In
+  `make crossings` on the netlists of ebf70f2 the system bench's first conversion read 26.4 ns, its
+  second 24.2 ns (23.3 ns on 1e20b91, before the comparator's composite units); count error 0.76.
+  The rerun of that deck with the core's and the ramp's nodes saved shows the parts: the line
+  through the ramp's 20-80 % points meets the pulse's start 0.52 mV below 0 V (14.6 ns; the ramp
+  steps up about 0.3 mV in its first 20 ns, then runs below its mid-ramp slope until about 2 µs),
+  and at the crossing the ramp is 0.26 mV (7.3 ns) below that line while Vref rises 1.4 mV in the
+  last 300 ns (the comparator's input pair steering). Vref itself sits 9-19 mV low when each
+  conversion starts: the ramp's reset (0.45 V to 0 V in under 100 ns), and before the first conversion the
+  cal switches, take the pair's input to 0 V, and Vref falls with them (442 to 423 mV at 32.9 µs)
+  and recovers in about 2 µs through its diodes, while the next conversion starts 0.4 µs after the
+  reset. Not established from these waveforms: how much of the ramp's slow first 2 µs comes from
+  that recovery. The row is met at the three CI corners and at the other eleven crossings
+  (3.1-22.5 ns); it stands in the pending list with its figure.
 
 ## notch_comp
 
@@ -344,6 +358,16 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   below the ramp's threshold (which is itself about 1 mV late), default pivots: the linear branch in
   all 18 runs tried (three corners, 0, 50 and 100 C, with and without the fault), gain 16.4-22.4;
   the model's bench now rejects a gain under 5.
+- **The headroom deck found no operating point at the comparator's threshold at slow.** On the
+  netlists of c57d681 (the comparator's composite units), `make headroom` stopped at ss, 1.08 V,
+  0 C: the coarse DC sweep found the threshold (0.30 mV), but the fine sweep's first point 0.4 mV
+  below it and the final operating point at it failed gmin and source stepping, and the run read
+  trip at 0.01 V. Fix: the deck closes a loop around the comparator for its one operating point
+  (vx = vdda/2 - trip), and takes the threshold from a ±2 mV triangle in a transient after it
+  opens the loop, which the script holds within 0.1 mV of the operating point's. Unbounded, that
+  loop also settled at vx near -vdda/2 (inp below 0 V) with trip high at 9 of the 15 corner and
+  temperature points; bounded at ±10 mV by a tanh it solves at all 15, 0.03-0.065 mV from the
+  transient's threshold.
 
 ## Layout of notch_core
 
@@ -413,6 +437,19 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
 - A measure's error was missed: ngspice printed "Error: indexing a scalar" after a "Reference value"
   on the same line, and the run checker only looked at line starts. Fix: any "error:" in a line, and
   "aborted" or "not available", fails the run.
+- **The model's delay run read Vref 1 nV and a 21.7 µs delay** (`make model-records` on ebf70f2:
+  slow, extracted core, mismatch sample 1, 100 C; the run then stopped on "Vref outside the levels
+  run"). Cause: the crossing of the input ramp with Vref was measured from time 0, and while vdda
+  came up inp and vref, both near 0 V, crossed each other first. Fix: the crossing is the first
+  upward one after the pulse rose; that run then read Vref 300.3 mV and 125.7 ns, and its corner's
+  three samples all gave their figures.
+- **The model's comparator noise run found no operating point for two slow mismatch samples**
+  (`make model-records` on ebf70f2: slow, schematic core, samples 1 and 2, 0 C; not mended). In
+  sample 1 the first operating point, with the comparator at rest 0.2 V below Vref, failed gmin
+  stepping, source stepping and the transient operating point, and the threshold ramp gave no
+  crossing; in sample 2 the threshold was read (-0.31 mV) but the operating point 1 mV below it
+  failed the same way and the gain read 0.0003. The third sample and every other run of the
+  records solve. The two runs give no figure in the model's records, and they stand in the pending list.
 
 ## The logic's bench and flow
 
