@@ -521,32 +521,64 @@ The figures below name their runs.
        unmet, with its attempts as out_of_reach records and in the pending list); the logic
        bench's re-trim cases; ``make record-ramp-early`` (doc/crossings.md).
    * - R6-5
-     - ``make headroom`` judged diodes and held copies by VDS - VDsat.
+     - ``make headroom`` judged diodes and held copies by VDS - VDsat: 39 of 108 devices short on
+       e153418, most of them diodes, copies held at their diode's VDS and the comparator's
+       cascodes; nothing read a held copy's current.
      - moderate
-     - Not done in this change: headroom by role stays in the pending list. The comparator's
-       cascodes are gone, and the script's device list follows the new netlists.
-     - the pending list (project:headroom).
+     - Headroom by role: tests/cases/headroom.toml gives each of the deck's 113 devices a role. A
+       saturated device (a current source, a copy's cascode, a gain device at the threshold) keeps
+       VDS - VDsat ≥ 50 mV; a diode is not judged; a held copy, a diode's own cascode (XP3c, by the
+       charging copy's and Vref's copy's currents) and the comparator's tail and trim composites
+       are judged by their current against their diode's from the same run (0.5 % signal path, 2 %
+       bias); the supply level's branch by its rows. The deck reaches the comparator's threshold
+       in one closed-loop solve, checked against a transient triangle (its DC sweeps found no
+       operating point at slow; design failures). ``make headroom`` on ebf70f2: 88 devices
+       judged in 15 runs, none missed. The least figures: 52 mV for the core's cascoded pMOS copies
+       at ff, 0 C; XP3c's copies within 0.052 % (XP3c itself 49 mV below VDsat at ff, 100 C); XNb
+       and XNi1-5 at 1.44 and 1.81 % against 2 %; the comparator's composites within 0.21-0.24 %
+       at slow, 0 C, where their upper devices keep only 18-27 mV above VDsat (their knee, as
+       level_trim_mismatch shows). New project row level_fall_mismatch: bgood's fall level in
+       30 fixed-seed samples at slow, 0 C, reads 0.992-1.014 V against at most 1.03 V (met, CI
+       run of 69f5f15).
+     - ``make headroom`` (fails on any miss; its tests give a known case of each role, both orders
+       of runs and of roles, garbled logs and garbled roles); row level_fall_mismatch (30 fixed-seed
+       samples at slow); the table in doc/crossings.md.
    * - R6-6
      - The spec item took about 9,200 CPU-s; CI stood at 30 minutes before the drawn
        comparator's configuration.
      - moderate
-     - Partly, for this change's own cost: the offset benches stop the clock while the logic
-       waits (the offset bench keeps a 10 ns step, which its Icarus bridge needs, and solves with
-       KLU: 36 s a slow run instead of 49 s, same figures); the project's rows with the longest
-       runs go first. CI on a clean clone of 9fc8d3e: 1665 s (27.8 min). The 25-minute aim is
-       the next change's.
+     - The offset benches stop the clock while the logic waits and end after their last
+       triangle (from the previous change). The offset bench now runs the logic's Verilator build,
+       which has no time of its own, at a 50 ns step (the Icarus build needed 10 ns): its 46 runs
+       took 800 CPU-s in a run of their own and 771 in the CI run of 69f5f15, against 1,565 in
+       the CI run of c57d681, and every figure of its five rows is within 0.6 µV of c57d681's (the
+       edges equal), one run before and one after. The model bench
+       runs as many ngspice runs at once as there are cores (3 before): a planted fault's run takes
+       two corners at a time, and the third had run alone on three cores; the model's rows read
+       the same in the tables of both CI runs. CI on a clean clone of 69f5f15: 1374 s (22.9 min),
+       the notch configuration's rows 1100 s and its faults 236 s (306 s before), against 1511 s
+       on c57d681.
      - the README's CI time.
    * - R6-7
-     - README said the pending list was empty; crossings, records and model records predate the
-       netlists; ``make record-dip-conv`` gave vconv two points at 0 s.
+     - README said the pending list was empty; crossings, records and model records predated the
+       netlists; the current change over the ramp exceeded its 0.3 % budget at seven crossings;
+       ``make record-dip-conv`` gave vconv two points at 0 s.
      - minor
-     - README no longer says the pending list is empty, and its and the datasheet's tables come
-       from the CI run of 9fc8d3e; vconv's PWL times increase, and ``make record-dip-conv`` passes
-       at the three corners (doc/crossings.md). The reruns stay in the pending list
-       (project:reruns), apart from the comparator bench at the crossings,
-       ``make record-ramp-early`` and ``make record-dip-conv``, which ran on this change's final
-       netlists.
-     - the pending list.
+     - Rerun on ebf70f2 (the netlists of c57d681; doc/crossings.md): the crossings, every block's
+       shortest bench and the comparator's, at the twelve corners: every row met but one; the
+       pulse error at sf_cold reads 26.4 ns against 25 (design failures: the ramp's start and its
+       end against its mid-ramp line, Vref low after each reset), in the pending list. The current
+       change over the ramp exceeds its budget at six crossings (0.31-0.45 %); it is a budget of
+       pulse_crossing, whose figure holds its effect and reads 3.1-22.5 ns there. ``make records``:
+       all fifteen runs pass. ``make model-records``: the delay run's crossing measure was mended
+       (it had taken a crossing at power-up); two slow schematic mismatch samples find no
+       operating point in the noise run and give no figure (pending list). Stall count: 0 in the
+       crossings' 96 runs, 2 in the records' 699 (those two noise runs), 3 in the CI run's 426
+       (the three level_trim_mismatch samples). The README lists what the
+       pending list holds, and its and the datasheet's tables come from the final CI run. The
+       release run was not made: the pending list holds the sf_cold crossing and the two model
+       records besides the drawn comparator and the row out of reach.
+     - the pending list; doc/crossings.md; doc/model_records.md.
    * - R6-8
      - At slow, trip's edge moved vbpc by 6 mV, vbp by 2.5 mV and the pair's gate gp by
        ±1.2 mV while the input moved 0.1 mV, and trip switched five times on one side of the

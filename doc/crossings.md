@@ -434,6 +434,9 @@ this change:
 
 | runs | ngspice runs | 'timestep too small' | bench runs without a figure |
 |---|---|---|---|
+| `.ci/run` on a clean clone of commit 69f5f15 (both configurations, faults included) | 426 | 3 (level, slow, samples 17, 18 and 25 of level_trim_mismatch, at the core's node low) | 0 (those three printed the rise before they stopped; the row has no value from them) |
+| `make crossings` and the comparator's rerun at the crossings, commit ebf70f2 (`make stalls STALL_DIRS="build/crossings build/records"`) | 96 | 0 | 0 |
+| `make records` and `make model-records`, commit ebf70f2 (the same count) | 699 | 2 (the model's comparator noise runs of the slow schematic mismatch samples 1 and 2, in their operating points) | 0 (the count reads the benches' run logs; the model's block runs print tables, and its two samples above gave no figure) |
 | `.ci/run` on a clean clone of commit 9fc8d3e (both configurations, faults included) | 396 | 3 (level, slow, samples 17, 18 and 25 of level_trim_mismatch, at the core's node low) | 0 (those three printed the rise before they stopped; the row has no value from them) |
 | `.ci/run` on a clean clone of commit 6ccb3fa (both configurations, faults included) | 359 | 1 | 0 |
 | first sign-off run of the merged branches (commit 04b542b, working tree) | not counted: its folder was emptied by the next run | the comparator bench at slow, and the model's conversion at 60 C under rx_drawn_in_rhigh (xbrun.net1) | |
@@ -443,5 +446,5 @@ this change:
 The three stalls in the CI run of 9fc8d3e are the level bench's slow mismatch samples named above
 (design failures; the row stands in the pending list). The one stall in the CI run of 6ccb3fa is the comparator bench at slow, whose operating points fail at node ibp
 (in the pending list). The conversion stall at a bench buffer's inner node went away with 10 aF from
-every node (see the design failures); the crossings, which counted 1-3 stalls in 140 conversions
-before, are not rerun yet.
+every node (see the design failures). The crossings, which counted 1-3 stalls in 140 conversions
+before, ran on ebf70f2 without one.
