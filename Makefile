@@ -33,7 +33,7 @@ $(VLSO): $(RTL)
 # The drawn timing core, its plot, and the project's own measure of LU.b and the wide-metal rules
 # (with its cases) on it.
 layout: $(GDS)
-$(GDS): layout/notch_core.py netlist/notch_core.sp
+$(GDS): layout/notch_core.py layout/rows.py netlist/notch_core.sp
 	$(PYTHON_EXE) layout/notch_core.py
 plot: $(GDS)
 	$(PYTHON_EXE) layout/plot_core.py
