@@ -7,6 +7,7 @@ RTL      := rtl/notch_shim.sv rtl/notch_ctrl.sv
 VVP      := build/rtl/notch_shim.vvp
 VLSO     := build/rtl/notch_shim_vl.so
 GDS      := build/gds/notch_core.gds
+GDS_COMP := build/gds/notch_comp.gds
 PYTHON_EXE ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -30,16 +31,19 @@ $(VLSO): $(RTL)
 	(cd build/rtl/vl && ngspice vlnggen $(abspath $(RTL)) > vlnggen.log)
 	mv build/rtl/vl/.so $@
 
-# The drawn timing core, its plot, and the project's own measure of LU.b and the wide-metal rules
-# (with its cases) on it.
-layout: $(GDS)
+# The drawn timing core and comparator, their plots, and the project's own measure of LU.b and the
+# wide-metal rules (with its cases) on both.
+layout: $(GDS) $(GDS_COMP)
 $(GDS): layout/notch_core.py layout/rows.py netlist/notch_core.sp
 	$(PYTHON_EXE) layout/notch_core.py
-plot: $(GDS)
+$(GDS_COMP): layout/notch_comp.py layout/rows.py netlist/notch_comp.sp
+	$(PYTHON_EXE) layout/notch_comp.py
+plot: $(GDS) $(GDS_COMP)
 	$(PYTHON_EXE) layout/plot_core.py
-rules: $(GDS)
+rules: $(GDS) $(GDS_COMP)
 	$(PYTHON_EXE) tests/rules_test.py
 	$(PYTHON_EXE) layout/rules.py $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS_COMP)
 
 # Four builds of the core at once, each into its own folder: all must succeed and write equal GDS
 # files (signoff builds layout faults in parallel).

@@ -165,18 +165,10 @@ def cap_row(x0, bottom, name):
     x = x0 + 1.0 + rx.dbbox().right + 3.0
     height = stripe + 1.0
     for _, side, top_net, bottom_net in CAPS:
-        xc, yc = x + 0.6, bottom + 0.6
-        d.place(d.pcell("cmim", w=um(side), l=um(side)), xc, yc)
-        # Magic joins TopMetal1 to the plate only over its Vmim array: the tab reaches 2 um in
-        bottom_x, top_x = xc + 0.5, xc + side - 1.0
-        d.box("M5", bottom_x - 0.5, yc + side, bottom_x + 0.5, yc + side + 2.6)
-        d.box("TM1", top_x - 0.82, yc + side - 2.0, top_x + 0.82, yc + side + 3.0)
-        stack = dict(b_layer="Metal3", vn_columns=2, vn_rows=2)
-        d.place(d.pcell("via_stack", t_layer="Metal5", **stack), bottom_x, yc + side + 2.2)
-        d.place(d.pcell("via_stack", t_layer="TopMetal1", **stack), top_x, yc + side + 3.0)
-        terms += [(bottom_net, bottom_x, yc + side + 2.2, "m3"), (top_net, top_x, yc + side + 3.0, "m3")]
-        height = max(height, side + 5.0)
-        x = xc + side + 4.6
+        cap_terms, cap_height, right = d.mim(x, bottom, side, top_net, bottom_net)
+        terms += cap_terms
+        height = max(height, cap_height)
+        x = right + 4.6
     return d.channel(terms, bottom + height + 1.0, name)
 
 

@@ -99,6 +99,33 @@ class Drawing:
                     G=(gx, y - 0.40), right=x + max(b.right for b in self.boxes(cell, "ACT")),
                     top=y + max(source.top, drain.top))
 
+    def stack(self, kind, fingers, x, y):
+        """Fingers in series on one gate, side by side: each drain strapped in Metal1 to the next
+        source along the foot of their contacts; only the first source and the last drain rise."""
+        made = []
+        for _, w, l in fingers:
+            made.append(self.device(kind, w, l, x, y))
+            x = made[-1]["right"] + GAP
+        for a, b, (_, wa, _), (_, wb, _) in zip(made, made[1:], fingers, fingers[1:]):
+            top = y + min(wa, wb, 0.3)
+            self.box("M1", a["D"][0] - 0.08, y + 0.02, b["S"][0] + 0.08, top - 0.02)
+        return dict(S=made[0]["S"], D=made[-1]["D"], G=[m["G"] for m in made], right=made[-1]["right"],
+                    top=max(m["top"] for m in made))
+
+    def mim(self, x, y, side, top_net, bottom_net):
+        """A cap_cmim with its plates' terminals above it, in Metal3: (terms, height)."""
+        xc, yc = x + 0.6, y + 0.6
+        self.place(self.pcell("cmim", w=um(side), l=um(side)), xc, yc)
+        # Magic joins TopMetal1 to the plate only over its Vmim array: the tab reaches 2 um in
+        bottom_x, top_x = xc + 0.5, xc + side - 1.0
+        self.box("M5", bottom_x - 0.5, yc + side, bottom_x + 0.5, yc + side + 2.6)
+        self.box("TM1", top_x - 0.82, yc + side - 2.0, top_x + 0.82, yc + side + 3.0)
+        stack = dict(b_layer="Metal3", vn_columns=2, vn_rows=2)
+        self.place(self.pcell("via_stack", t_layer="Metal5", **stack), bottom_x, yc + side + 2.2)
+        self.place(self.pcell("via_stack", t_layer="TopMetal1", **stack), top_x, yc + side + 3.0)
+        terms = [(bottom_net, bottom_x, yc + side + 2.2, "m3"), (top_net, top_x, yc + side + 3.0, "m3")]
+        return terms, side + 5.0, xc + side
+
     def tap(self, kind, x, y):
         if kind == "n":
             self.place(self.pcell("ptap1", w="0.78u", l="0.78u"), x, y)
@@ -137,16 +164,18 @@ class Drawing:
 
     def mos_row(self, kind, elements, x0, bottom, name):
         """Devices and taps in a row, gates down to their channel, sources and drains up to theirs.
-        elements: ("m", name, w, l, source, gate, drain), ("tap",), ("tapover",) above the device
-        before it, ("well", net) to start an NWell of its own."""
-        gate_nets = list(dict.fromkeys(e[5] for e in elements if e[0] == "m"))
+        elements: ("m", name, w, l, source, gate, drain), ("s", [(name, w, l), ...], source, gate,
+        drain) a series stack on one gate, ("tap",), ("tapover",) above the device before it,
+        ("well", net) to start an NWell of its own."""
+        gate_nets = list(dict.fromkeys(e[5] if e[0] == "m" else e[3] for e in elements if e[0] in "ms"))
         y0 = bottom + 0.15 + (len(gate_nets) - 1) * PITCH + 0.9
         x, left = x0, x0
         well, well_x = ("vss" if kind == "n" else "vdda"), x0
         up, down, tops, wells = [], [], [], []
         for e in elements:
             if e[0] == "well":
-                wells.append((well_x, x - GAP))
+                if x > well_x:
+                    wells.append((well_x, x - GAP))
                 well, x = e[1], x + 2.5
                 well_x = x
                 continue
@@ -159,6 +188,10 @@ class Drawing:
             if e[0] == "tap":
                 t = self.tap(kind, x, y0)
                 up.append((well,) + t["T"] + ("m1",))
+            elif e[0] == "s":
+                t = self.stack(kind, e[1], x, y0)
+                up += [(e[2],) + t["S"] + ("m1",), (e[4],) + t["D"] + ("m1",)]
+                down += [(e[3],) + g + ("m1",) for g in t["G"]]
             else:
                 _, _, w, l, source, gate, drain = e
                 t = self.device(kind, w, l, x, y0)
