@@ -39,7 +39,8 @@ $(GDS): layout/notch_core.py layout/rows.py netlist/notch_core.sp
 $(GDS_COMP): layout/notch_comp.py layout/rows.py netlist/notch_comp.sp
 	$(PYTHON_EXE) layout/notch_comp.py
 plot: $(GDS) $(GDS_COMP)
-	$(PYTHON_EXE) layout/plot_core.py
+	$(PYTHON_EXE) layout/plot.py notch_core
+	$(PYTHON_EXE) layout/plot.py notch_comp
 rules: $(GDS) $(GDS_COMP)
 	$(PYTHON_EXE) tests/rules_test.py
 	$(PYTHON_EXE) layout/rules.py $(GDS)

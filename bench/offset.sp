@@ -6,9 +6,6 @@ Notch-Thermo offset: comparator threshold before and after the start-up trim, lo
 * bench's 46 runs took 771 CPU-s in CI against 1,565 (figures within 0.6 uV)
 .model lf_shim d_cosim simulation="$ROOT/build/rtl/notch_shim_vl.so" delay=10n
 .include $ROOT/netlist/notch_wires.sp
-* the core: in the comparator's own configuration it is no cell, so the deck brings its schematic;
-* where it is a cell (the whole IP's configuration), the cell comes first and this one is ignored
-.include $ROOT/netlist/notch_core.sp
 
 vsa vdda 0 pwl(0 0 1u {vdd})
 vsd vddd 0 {vddd}

@@ -141,8 +141,9 @@ def passive_row(x0, bottom, name):
     x = right + 4.6
     for kind, length, a, b in RS:
         cell = d.pcell(kind, w=um(1), l=um(length), b=0)
-        # turned a quarter: the body lies along x, both ends at the same height
-        trans = db.DTrans(db.DTrans.R90, db.DVector(x + length + 0.61, bottom + 1.0))
+        # turned a quarter: the body lies along x, both ends at the same height, at the top of the
+        # row, so that their Metal1 risers to the channel stay short
+        trans = db.DTrans(db.DTrans.R90, db.DVector(x + length + 0.61, bottom + height - 2.0))
         d.place(cell, 0, 0, trans)
         ends = [trans * e for e in d.boxes(cell, "M1")]
         ends = sorted(ends, key=lambda e: e.left)

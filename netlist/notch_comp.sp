@@ -212,6 +212,6 @@ xwt0b ts2 t0_p l0 vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=
 xwha ts1 cal_p lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 xwhb ts2 cal_r lh vdda sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 *
-* The wire between the stages (out1) was a 3 fF estimate here; the drawn comparator's extraction
-* (layout/notch_comp.py) now carries it.
+* ---- wire between the stages ----
+cw_out1 out1 vss 3f $ 30 um of Metal2 at 0.1 fF/um
 .ends notch_comp

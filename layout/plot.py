@@ -1,10 +1,14 @@
+"""A drawn block's plot for the docs: layout/plot.py BLOCK writes doc/BLOCK_layout.png from
+build/gds/BLOCK.gds (the drawn layers only)."""
 import os
+import sys
 
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "notch_core.gds")
-PNG = os.path.join(ROOT, "doc", "notch_core_layout.png")
+BLOCK = sys.argv[1] if len(sys.argv) > 1 else "notch_core"
+GDS = os.path.join(ROOT, "build", "gds", BLOCK + ".gds")
+PNG = os.path.join(ROOT, "doc", BLOCK + "_layout.png")
 LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 # drawn layers only: wells, diffusion, poly, metals, MIM
 SHOWN = {(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (128, 0)}

@@ -19,7 +19,9 @@ integration rules.
 The timing core is drawn in KLayout from the kit's PCells and signed off on its own (DRC, LVS and
 the start-up row on the extracted core); every other row simulates the extracted core with the
 comparator, the pulse block and the logic as schematic and kit cells, the logic through ngspice's
-d_cosim. The comparator trims its offset by a current steered into the sources of a degenerated
+d_cosim. The comparator's first layout (layout/notch_comp.py, in the core's row style of
+layout/rows.py) is drawn but not yet in the sign-off: its extraction slowed the comparator's delay
+in the IP past its 200 ns budget (see the pending list). The comparator trims its offset by a current steered into the sources of a degenerated
 pair, so a trim step is a current times a kit resistance. What is not met or not built yet is
 listed in `signoff/pending`, which CI prints.
 
@@ -112,7 +114,7 @@ error at slow; the logic covers it by trimming again at the first conversion req
 ready. The IP is not signed off: only SIGNOFF PASS is.
 
 **What the pending list holds** (`signoff/pending`, printed by CI): the drawn comparator's own
-configuration (not built yet); level_trim_mismatch (above); the pulse error at the crossing
+configuration (its first layout is drawn, not yet signed off); level_trim_mismatch (above); the pulse error at the crossing
 sf_cold, 26.4 ns against 25 ns (`make crossings`; met at the three CI corners and the other eleven
 crossings); and two slow mismatch samples of the model's records whose comparator noise run finds
 no operating point. The reasons and the waveforms' reading are in doc/failures.md.
@@ -147,7 +149,7 @@ time.
 | block | file | ports |
 |---|---|---|
 | notch_core | netlist/notch_core.sp, layout/notch_core.py | vdda vss ramp_en ramp vref ibp ibc bgood |
-| notch_comp | netlist/notch_comp.sp | vdda vss inp inn cal trim0..trim4 vbp vbi trip (vbp: the current units' local bias, fed by the core's ibp sink; vbi: the inverters' bias, fed by the ibc sink) |
+| notch_comp | netlist/notch_comp.sp, layout/notch_comp.py (first layout, not yet signed off) | vdda vss inp inn cal trim0..trim4 vbp vbi trip (vbp: the current units' local bias, fed by the core's ibp sink; vbi: the inverters' bias, fed by the ibc sink) |
 | notch_pulse | netlist/notch_pulse.sp | vddd vss start run trip pulse ramp_en |
 | notch_wires | netlist/notch_wires.sp | the nets between blocks, with their estimated wire capacitance |
 | notch_analog | netlist/notch_analog.sp | vdda vddd vss start run cal trim0..trim4 pulse trip bgood |
@@ -178,8 +180,16 @@ cover are in doc/design_review.rst, and the design failures met on the way in do
 
 ![drawn timing core](doc/notch_core_layout.png)
 
-*The drawn timing core (doc/notch_core_layout.png, made by `layout/plot_core.py` from the GDS that
-`layout/notch_core.py` writes): the pMOS mirror row on top, the nMOS rows, Cref and Cv below.*
+*The drawn timing core (doc/notch_core_layout.png, made by `layout/plot.py notch_core` from the GDS
+that `layout/notch_core.py` writes): the pMOS mirror row on top, the nMOS rows, Cref and Cv below.*
+
+![drawn comparator](doc/notch_comp_layout.png)
+
+*The comparator's first layout, not yet in the sign-off (doc/notch_comp_layout.png, made by
+`layout/plot.py notch_comp` from the GDS that `layout/notch_comp.py` writes), about 150 × 198 µm: from the bottom, the vbi capacitor and Rs,
+the nMOS load interdigitated, the other nMOS, the input pair in two common-centroid rows (a well a
+finger, on its source), the composite units of the local diodes, tail halves and trim cells, the
+two R-2R ladders, the inverters' pull-ups and the small pMOS; the Metal3 spines on the left.*
 
 
 ## Integration rules
@@ -224,8 +234,8 @@ that everything that failed stands in `signoff/pending`.
     make model-records  the model at every degree, three corners, both cores, fixed mismatch seeds,
                      with the one- and two-point calibration (doc/model_records.md)
     make plots       the datasheet's plots (doc/plot_*.png) from a signoff run and the model's records
-    make layout      build/gds/notch_core.gds (each build in a temp folder of its own)
-    make plot        doc/notch_core_layout.png from that GDS
+    make layout      build/gds/notch_core.gds and notch_comp.gds (each build in a temp folder of its own)
+    make plot        doc/notch_core_layout.png and doc/notch_comp_layout.png from those GDS files
     make pulse-cref  the system bench on a copy with Cref 20 % larger in the schematic (doc/crossings.md)
     make headroom    headroom by role at five corners and 0-100 C: saturation margins, held copies'
                      current against their diodes (tests/cases/headroom.toml; doc/crossings.md)

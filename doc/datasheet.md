@@ -245,7 +245,15 @@ extracted core with the real comparator as its load (bench startup of the run na
 
 ![drawn timing core](notch_core_layout.png)
 
-*The drawn timing core, about 231 × 174 µm (layout/plot_core.py from the GDS of layout/notch_core.py).*
+*The drawn timing core, about 231 × 174 µm (layout/plot.py from the GDS of layout/notch_core.py).*
+
+![drawn comparator](notch_comp_layout.png)
+
+*The comparator's first layout, not yet in the sign-off, about 150 × 198 µm (layout/plot.py from the
+GDS of layout/notch_comp.py): the
+input pair in two common-centroid rows, each finger in an NWell on its source; the load
+interdigitated; the composite units (local diodes, tail halves, trim cells) and both R-2R ladders
+in arrays with dummies at their ends.*
 
 ## Integration rules
 

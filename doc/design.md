@@ -149,4 +149,26 @@ Every net between blocks (ramp, vref, ibp, ibc, ramp_en, trip, bgood, cal, trim0
 and the nets across a block (vbp, vbpc inside the core, out1 inside the comparator) carry a wire
 capacitance from an estimated route length times the kit's per-µm capacitance of the routing
 metal. Nets between blocks are in notch_wires, with each length beside its capacitor. Once the
-core is drawn, its own nets take their capacitance from the extraction.
+core is drawn, its own nets take their capacitance from the extraction; the comparator keeps its
+out1 estimate (3 fF) until its layout enters the sign-off.
+
+## Layout of the comparator
+
+layout/notch_comp.py draws notch_comp in the rows of layout/rows.py, the core's style: one MOS
+finger a PCell, gates contacted below their row, a Metal2 channel a row, Metal3 spines on the left,
+series fingers strapped in Metal1 at their foot. The input pair (six fingers of w=5u l=0.5u a side)
+stands in two rows, A B A B A B over B A B A B A, so both sides share one centroid in x and y; each
+finger has an NWell of its own tied to its source (the bulk on the source, as in the schematic),
+with a dummy in the end wells. The nMOS load is interdigitated A B B A A B B A A B B A between
+dummies. Every composite current unit (local diodes, tail halves in A B B A pairs, the l4 and l3
+trim cells) stands in two array rows, and each R-2R ladder in a row of its own, all of the same
+unit and with dummy units at their ends. Rs (rhigh and rppd) lies along the row at the top of the
+passives' row, beside the vbi capacitor. Well and substrate taps stand at most a few units apart
+(LU.a and LU.b).
+
+This first layout is not in the sign-off yet. A configuration of its own (the locked offset row on
+its extraction, DRC, LVS, a layout fault with a trim cell's drains on ts1) passed once against the
+schematic less its out1 estimate, with the offset after the trim at -0.50 to 0.40 mV over the 30
+samples; but in the whole IP its extraction put the comparator's delay at 228-246 ns against the
+200 ns budget (design failures). The signal path's nodes (o1, d1, out1, trip, gp) must stay local
+to their devices, off the channels and spines, before it enters.

@@ -408,6 +408,35 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   stamps, and `make layout-parallel` (in make test) runs four builds at once into separate
   folders and compares their GDS.
 
+## Layout of notch_comp
+
+- **LVS: "the schematic holds ideal elements, which can't be drawn: cw_out1".** The schematic
+  carries the 3 fF wire estimate of out1 as a plain capacitor. The layout was checked against the
+  schematic less that line; the estimate leaves the schematic in the change that gives notch_comp
+  its layout in both configurations.
+- **With the first layout's extraction in the whole IP the comparator's delay read 228-246 ns
+  against 200 ns** (CI run of d678b6c: pulse_delay 238.8-246.3 ns at the three corners,
+  system_mismatch_delay 227.8-240.9 ns; pulse_delay 97-109 ns on the schematic). The extracted
+  netlist gives o1 53.8 fF, d1 52.8 fF, out1 45.0 fF and trip 44.4 fF against the schematic's 3 fF
+  on out1, and ts1 157 fF and ts2 263 fF (the pair's six wells on each, the trim switches' drains
+  and their tracks): every net of two rows runs a Metal2 track from the spines across its row and a
+  Metal3 spine between rows. That the stages' currents of a few hundred nA slewing those nodes
+  make the delay is an inference from the capacitances: those runs' waveforms were not read. The
+  comparator bench gave no figure ('argument out of range for divide'): it reads inner nets and
+  device currents that the extraction renames. Not mended: the layout leaves the sign-off (pending
+  list) until the signal path is drawn as local wiring.
+- **The comparator's layout fault, tried.** With the l3 cell's drains on ts1 in the layout and the
+  schematic, the offset after the start-up trim read -3.75 to 0.37 mV over the 30 samples (eight
+  outside ±1 mV, one sample beyond the ±4 mV triangle): the offset row caught it in 74 s.
+- **LVS: 165 pMOS in the layout against 145 in the schematic.** The dummy units were drawn as
+  strapped pairs like the real ones, so each pair's middle node floated and LVS counted both
+  fingers. Fix: a dummy unit is two fingers apart, every terminal on vdda.
+- **DRC LU.a, 20 errors in the ladder rows.** Four-finger legs (about 15 µm each) put pMOS
+  diffusion more than 20 µm from the nearest well tap. Fix: a tap after each leg and its series
+  unit.
+- Rs at the bottom of the passives' row left 40 µm Metal1 risers on ts1, tsm and ts2 up to their
+  channel. Fix: Rs at the top of that row.
+
 ## The model
 
 - First agreement 0.7-0.8% off at typical, 27 C (model 10.18 µs, transistors 10.27 µs). Two causes.
