@@ -1,4 +1,5 @@
 """notch_comp drawn from the kit's SG13_dev PCells, in the rows of layout/rows.py (netlist/notch_comp.sp).
+A first layout, not yet in the sign-off: its channels and spines load the signal path (design failures).
 
 Bottom to top: the passives (the vbi hold capacitor, Rs in rhigh and rppd), the nMOS load
 interdigitated, the other nMOS (inverters' pull-downs, cal switches, input inverters), the input
@@ -21,12 +22,13 @@ LOGIC = BITS + ["trip", "cal_n", "cal_p", "cal_r"] + ["t%d_%s" % (k, s) for k in
 
 # DEVICE TABLES
 
-# the composite current unit: w=2u l=4u below, w=8u l=0.5u above, both gates on vbp
+# the composite current unit of netlist/notch_comp.sp (its sizes' reasons there): w=2u l=4u below,
+# w=8u l=0.5u above, both gates on vbp
 LOWER, UPPER = (2, 4), (8, 0.5)
 
 
-def unit(lower, upper, source, drain, gate="vbp"):
-    return ("s", [(lower,) + LOWER, (upper,) + UPPER], source, gate, drain)
+def unit(lower, upper, source, drain):
+    return ("s", [(lower,) + LOWER, (upper,) + UPPER], source, "vbp", drain)
 
 
 # a dummy unit: its two fingers apart, every terminal on vdda (a stack would leave its middle node

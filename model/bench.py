@@ -20,7 +20,7 @@ LEVELS = tuple(round(0.01 * k, 2) for k in range(61))   # ramp levels, 0 to 0.6 
 F_LO = {"1hz": 1.0, "1khz": 1e3}
 # ngspice runs at a time, one thread each: as many as this process may use. With 3, a planted
 # fault's run (two corners at a time, then the third alone) left five of eight cores idle for
-# 150 s; the runs and their figures are the same at any count.
+# about 120 s; the runs and their figures are the same at any count.
 WORKERS = int(os.environ.get("MODEL_WORKERS", str(len(os.sched_getaffinity(0)))))
 # The transient's step of the conversion and the noise runs, in ngspice's units; the delay run takes
 # half of it. A bench parameter (signoff sim ... --at t_step=5n) halves it to check that no crossing

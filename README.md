@@ -119,7 +119,7 @@ sf_cold, 26.4 ns against 25 ns (`make crossings`; met at the three CI corners an
 crossings); and two slow mismatch samples of the model's records whose comparator noise run finds
 no operating point. The reasons and the waveforms' reading are in doc/failures.md.
 
-**Headroom** (`make headroom`, on the netlists of this run): every device judged by its role, none
+**Headroom** (`make headroom` on ebf70f2, whose netlists this CI run simulates): every device judged by its role, none
 missed (doc/crossings.md): current sources, copies' cascodes and gain devices at least 52 mV above
 VDsat at the five headroom corners and 0-100 C; in the signal path the held copies within 0.31 % of
 their diodes' current (0.5 % allowed: the comparator's load copy 0.31 %, its composite tail and trim

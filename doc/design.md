@@ -169,6 +169,6 @@ passives' row, beside the vbi capacitor. Well and substrate taps stand at most a
 This first layout is not in the sign-off yet. A configuration of its own (the locked offset row on
 its extraction, DRC, LVS, a layout fault with a trim cell's drains on ts1) passed once against the
 schematic less its out1 estimate, with the offset after the trim at -0.50 to 0.40 mV over the 30
-samples; but in the whole IP its extraction put the comparator's delay at 228-246 ns against the
+samples (CI run of d678b6c); but in the whole IP its extraction put the comparator's delay at 228-246 ns against the
 200 ns budget (design failures). The signal path's nodes (o1, d1, out1, trip, gp) must stay local
 to their devices, off the channels and spines, before it enters.
