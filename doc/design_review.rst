@@ -594,3 +594,22 @@ The figures below name their runs.
        threshold triangle, and offset_edges and offset_edges_slow read 1 in all 9 and 10 runs.
      - own rows comp_kick (at most 0.1 mV, three corners), offset_edges (three samples at each
        corner) and offset_edges_slow (ten fixed-seed samples at slow, one edge a side in each).
+
+Found after the repairs (F-1)
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F-1
+     - bgood pulses at a low vdda when vdda returns soon after a fast fall, and rises before Iref
+       settles on a fast ramp.
+     - minor
+     - Documents: rst_n is the guard; the logic re-waits, settling from bgood's last rise.
+     - integration rules.

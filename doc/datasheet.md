@@ -192,7 +192,7 @@ was checked against the transistors at 0, 50 and 100 C in the same run (see doc/
 | step | logic state | duration | note |
 |---|---|---|---|
 | rst_n low | all outputs at reset values | - | run = 0: flip-flop in reset, ramp held at 0 V, charging current to vss; cal = 0; trim = 16 |
-| wait for bias | S_BGOOD | until the synchronised bgood is high | bgood needs Iref up, comparator headroom and vdda above its level (rises at 0.88-1.034 V over the corners, up to 1.048 V in 30 slow mismatch samples) |
+| wait for bias | S_BGOOD | until the synchronised bgood is high | on a slow supply ramp bgood rises with Iref up, comparator headroom and vdda above its level (0.88-1.034 V over the corners, up to 1.048 V in 30 slow mismatch samples); on a fast ramp, or a fast fall and return, it can rise early (integration rules); the settle counts from its last rise |
 | settle | S_SETTLE | 512 clk (5.12 µs) | the comparator's local bias settles within 3.6 µs (row comp_bias) |
 | trim | S_SAR, cal = 1 | 5 × 256 clk (12.8 µs) | inputs tied to Vref; one bit a 2.56 µs step, from the MSB |
 | guard | S_GUARD | 32 clk (0.32 µs) | inp back on the ramp; then ready = 1 |
@@ -257,10 +257,14 @@ in arrays with dummies at their ends.*
 
 ## Integration rules
 
-- rst_n stays low until vdda has reached 1.08 V and goes low again whenever vdda dips below it.
-  bgood is a second guard: it rises only with Iref up and vdda high enough for the comparator and the
-  generator, with 30-98 mV of hysteresis; it falls at 1.014 V at most in 30 slow mismatch samples,
-  66 mV or more below 1.08 V, so ripple at the lowest supply does not drop it (CI runs of 69f5f15 and 0c59fee).
+- rst_n is the guard against a low supply: it stays low until vdda has reached 1.08 V and goes low
+  again whenever vdda dips below it. On a slow supply ramp bgood rises with Iref up and vdda high
+  enough for the comparator and the generator, with 30-98 mV of hysteresis; it falls at 1.014 V at
+  most in 30 slow mismatch samples, 66 mV or more below 1.08 V, so ripple at the lowest supply does
+  not drop it (CI runs of 69f5f15 and 0c59fee). On a fast ramp it can rise before Iref has settled,
+  and when vdda returns soon after a fast fall it can pulse high briefly at a low vdda before the
+  generator has started; the logic then waits for bias again, and its settle counts from bgood's
+  last rise.
 - Convert the count N into temperature through the line of the part's calibration: with no trim,
   the typical corner's line from the model (make demo prints it); with one point, that line's slope
   through the part's own count at the calibration temperature; with two points, the part's own line.
@@ -268,7 +272,8 @@ in arrays with dummies at their ends.*
   clears it. A conversion cut by rst_n has no valid status.
 - Digital inputs enter the analog blocks through an inverter on vdda: vdda and vddd may sit anywhere
   in 1.08-1.32 V, independently.
-- The comparator and the pulse block are not drawn yet: their wires carry estimates (0.1 fF/µm,
+- The comparator's first layout is drawn but not signed off (What is not met), and the pulse block
+  is not drawn: both are simulated as schematics, and their wires carry estimates (0.1 fF/µm,
   netlist/notch_wires.sp). Keep switching lines away from ramp and vref, and give the IP a quiet vdda.
 - The logic is one synchronous block on clk with asynchronous reset; its inputs from the analog side
   pass two-flop synchronisers. The flow row gives its size and timing.
@@ -312,8 +317,11 @@ run named above the characteristics table. What is not met, or not done, in plai
   the comparator at its mid code without the trim, so their spread includes the untrimmed offset
   (-2.9 to +6.6 mV over the 30 seeds of the offset row, up to about 150 ns); after the trim the
   residual is within ±1 mV (row offset).
-- **The comparator and the pulse block are not drawn**: they are simulated as schematics with
-  estimated wire loads; only the timing core is drawn, extracted and signed off (DRC, LVS).
+- **The comparator's first layout is drawn but not signed off, and the pulse block is not drawn.**
+  With the comparator's extraction in the whole IP its delay read 228-246 ns against its 200 ns
+  budget (rows pulse_delay and system_mismatch_delay, CI run of d678b6c). Every figure in this
+  datasheet, and the simulation view's, holds with the comparator as schematic with estimated wire
+  loads; only the timing core is drawn, extracted and signed off (DRC, LVS).
 - **ngspice's 'timestep too small' stall** at a node held at a rail (cal, run, start, a bench
   buffer's inner node) stops 1 to 3 of about 140 conversions of a full 0-100 C sweep at the corners
   and crossings. A stalled run gives no value and fails its row; in the run above it voided three

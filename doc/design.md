@@ -74,7 +74,8 @@ In the CI run of commit 9fc8d3e the level bench (slow supply ramp up and down) g
 0, 16 and 31 moves by 0.12-0.23 mV from where bgood rises to 1.2 and 1.32 V without mismatch; with
 mismatch at slow, 27 of 30 samples give 0.17-0.35 mV (two above 0.3 mV) and three stop at the
 supply level's node low, so the logic trims again after a 1 ms dwell (Logic, below). The port rule
-(rst_n low until vdda ≥ 1.08 V) stays as a second guard. Losing bgood clears ready, and the logic
+(rst_n low until vdda ≥ 1.08 V) is the guard: bgood's level holds on a slow supply ramp only (the
+datasheet's integration rules). Losing bgood clears ready, and the logic
 re-trims.
 
 ## Comparator
