@@ -168,8 +168,8 @@ ramp node's 4.54 pF (Cref, its wires and the comparator's input), a comparator d
 a code with the half-step shift while cal is high, Cref emptied through Nsw with a 9 ns time
 constant, the flip-flop set 1.5 ns after start and reset by trip or by run low, bgood a set time
 after vdda_good and down as soon as it falls. The pulse is C·(Vref − Vos)/Iref + t_d: 8.99 µs at
-50 C against 9.03 µs from the whole IP on transistors at typical, its comparator as schematic (the
-model bench's run on the extracted core; −0.46%). It leaves out the
+50 C against 9.02 µs from the whole IP on transistors at typical, extracted core and schematic
+comparator (`signoff sim signoff/notch.toml model --corner typical` on 648e656; −0.42%). It leaves out the
 other corners and supplies, the trim step's change with temperature and supply, noise, comparator
 chatter and the delay's change with overdrive, the generator's start-up, bgood's supply level and
 hysteresis, the ramp's limit near vdda, and the flip-flop's recovery, setup and metastability in the
@@ -198,7 +198,7 @@ two R-2R ladders, the inverters' pull-ups and the small pMOS; the Metal3 spines 
   whenever vdda dips below it. On a slow supply ramp bgood rises with Iref up and vdda high enough
   for the comparator and the generator (0.88-1.034 V over the corners and 0-100 C, up to 1.048 V in
   30 slow mismatch samples, 30-98 mV of hysteresis; it falls at 1.014 V at most in 30 slow mismatch
-  samples, 66 mV or more below 1.08 V; CI runs of 69f5f15 and 0c59fee), so ripple at 1.08 V does not
+  samples, 66 mV or more below 1.08 V; extracted core, CI runs of 69f5f15 and 0c59fee), so ripple at 1.08 V does not
   drop it. On a fast ramp it can rise before Iref has settled, and when vdda returns soon after a
   fast fall it can pulse high briefly at a low vdda before the generator has started; the logic then
   waits for bias again, and its settle counts from bgood's last rise.

@@ -192,7 +192,7 @@ was checked against the transistors at 0, 50 and 100 C in the same run (see doc/
 | step | logic state | duration | note |
 |---|---|---|---|
 | rst_n low | all outputs at reset values | - | run = 0: flip-flop in reset, ramp held at 0 V, charging current to vss; cal = 0; trim = 16 |
-| wait for bias | S_BGOOD | until the synchronised bgood is high | on a slow supply ramp bgood rises with Iref up, comparator headroom and vdda above its level (0.88-1.034 V over the corners, up to 1.048 V in 30 slow mismatch samples); on a fast ramp, or a fast fall and return, it can rise early (integration rules); the settle counts from its last rise |
+| wait for bias | S_BGOOD | until the synchronised bgood is high | on a slow supply ramp bgood rises with Iref up, comparator headroom and vdda above its level (rows level_on and level_on_mismatch); on a fast ramp, or a fast fall and return, it can rise early (integration rules); the settle counts from its last rise |
 | settle | S_SETTLE | 512 clk (5.12 µs) | the comparator's local bias settles within 3.6 µs (row comp_bias) |
 | trim | S_SAR, cal = 1 | 5 × 256 clk (12.8 µs) | inputs tied to Vref; one bit a 2.56 µs step, from the MSB |
 | guard | S_GUARD | 32 clk (0.32 µs) | inp back on the ramp; then ready = 1 |
@@ -261,7 +261,7 @@ in arrays with dummies at their ends.*
   again whenever vdda dips below it. On a slow supply ramp bgood rises with Iref up and vdda high
   enough for the comparator and the generator, with 30-98 mV of hysteresis; it falls at 1.014 V at
   most in 30 slow mismatch samples, 66 mV or more below 1.08 V, so ripple at the lowest supply does
-  not drop it (CI runs of 69f5f15 and 0c59fee). On a fast ramp it can rise before Iref has settled,
+  not drop it (extracted core, CI runs of 69f5f15 and 0c59fee). On a fast ramp it can rise before Iref has settled,
   and when vdda returns soon after a fast fall it can pulse high briefly at a low vdda before the
   generator has started; the logic then waits for bias again, and its settle counts from bgood's
   last rise.

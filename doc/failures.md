@@ -88,9 +88,10 @@ Each failure met while designing Notch-Thermo: what was seen, its cause and the 
   reset. Not established from these waveforms: how much of the ramp's slow first 2 µs comes from
   that recovery. The row is met at the three CI corners and at the other eleven crossings
   (3.1-22.5 ns); it stands in the pending list with its figure.
-- **bgood pulsed high at a low vdda when vdda returned soon after a fast fall to 0 V.** Seen in
-  notch_analog runs with vdda falling in 1 µs, off for tens to hundreds of µs and back in 1 µs (not
-  a committed bench); on a fast ramp from 0 V bgood can also rise before Iref has settled. Cause:
+- **bgood pulsed high at a low vdda when vdda returned soon after a fast fall to 0 V.** Reported
+  from notch_analog runs with vdda falling in 1 µs, off for tens to hundreds of µs and back in 1 µs
+  (not a committed bench, and not rerun for this note); on a fast ramp from 0 V bgood can also rise
+  before Iref has settled. Cause, from those runs:
   the fall pulls nd0 below vss through Cn0, and it stays there while vdda is off; at the return Nk1
   and Nq are still off, so bgb, low and lowq sit low and the NOR drives bgood high until nd0 comes
   up. Not mended in the circuit: the logic goes back to its bias wait when bgood falls and its
